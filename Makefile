@@ -1,0 +1,49 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all tables match check-generated test pytest signoff pending calibrate flow system clean
+
+all: rtl check-generated
+
+include rtl/rtl.mk
+
+# GENERATED SOURCES
+tables:
+	$(PYTHON) sizing/gmid.py
+
+match:
+	$(PYTHON) sizing/match.py
+
+# The committed tables, match and coils must equal what their generators give now.
+check-generated: match
+	git diff --exit-code -- circuit/lna_match.sp benches/fixtures/coils.inc
+
+# TESTS AND SIGN-OFF
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# MAIN JOB: WHOLE MACRO WITH THE CONTROLLER AT TYPICAL
+system: rtl
+	$(SIGNOFF) sim signoff/lna.toml system --corner tt
+
+calibrate:
+	$(PYTHON) benches/calibrate_testmode.py
+
+flow:
+	flow/sar_flow.sh
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,33 @@
+Transconductor with positive shunt feedback between two 50 ohm ports
+.param rin=100
+.param rfeedback=500
+.param rout=200
+.param gm=0.06
+
+* PORTS
+v1 s1 0 dc 0 ac 1
+r1 s1 p1 50
+r2 p2 s2 50
+v2 s2 0 dc 0 ac 0
+
+* NETWORK
+* The controlled source makes the two-port non-reciprocal and, with the
+* feedback in phase, only potentially stable (mu about 0.71).
+rdutin p1 0 {rin}
+rdutf p1 p2 {rfeedback}
+rdutout p2 0 {rout}
+gdut 0 p2 p1 0 {gm}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 10 1e7 1e11
+wrdata forward.txt v(p1) v(p2)
+alter @v1[acmag] = 0
+alter @v2[acmag] = 1
+ac dec 10 1e7 1e11
+wrdata reverse.txt v(p1) v(p2)
+.endc
+.end

@@ -1,0 +1,26 @@
+Shunt capacitor between two 50 ohm ports
+.param cshunt=2e-12
+
+* PORTS
+v1 s1 0 dc 0 ac 1
+r1 s1 p1 50
+r2 p2 s2 50
+v2 s2 0 dc 0 ac 0
+
+* NETWORK
+cdut p1 0 {cshunt}
+vthrough p1 p2 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 10 1e7 1e11
+wrdata forward.txt v(p1) v(p2)
+alter @v1[acmag] = 0
+alter @v2[acmag] = 1
+ac dec 10 1e7 1e11
+wrdata reverse.txt v(p1) v(p2)
+.endc
+.end
