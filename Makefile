@@ -15,8 +15,8 @@ match:
 	$(PYTHON) sizing/match.py
 
 # The committed tables, match and coils must equal what their generators give now.
-check-generated: match
-	git diff --exit-code -- circuit/lna_match.sp benches/fixtures/coils.inc
+check-generated: tables match
+	git diff --exit-code -- sizing/tables circuit/lna_match.sp benches/fixtures/coils.inc
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending
