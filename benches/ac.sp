@@ -23,11 +23,11 @@ wrdata ac_match.txt v(rf_in) v(mix)
 * MU, MIXER REMOVED AND BOTH PORTS AT 50 OHM
 alter @rmixer_link[resistance] = 1e12
 alter @rport2[resistance] = 50
-ac lin 199 0.1e9 10e9
+ac lin 991 0.1e9 10e9
 wrdata ac_forward.txt v(rf_in) v(mix)
 alter @vport1[acmag] = 0
 alter @vport2[acmag] = 1
-ac lin 199 0.1e9 10e9
+ac lin 991 0.1e9 10e9
 wrdata ac_reverse.txt v(rf_in) v(mix)
 .endc
 .end

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 import rf
+from benches.runlog import held_temperature
 
 FREQUENCY = 2.45e9
 STEP_S = 6e-9
@@ -11,6 +12,7 @@ POWERS_DBM = [-40, -34, -30, -27, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6
 SWING_AT_DBM = -22
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+held_temperature(folder)
 time, vectors = rf.read_wrdata(folder / "p1db.txt", required=("v(xdut.g1)", "v(xdut.out1)", "v(mix)"))
 
 # last half of each step, after the bias has settled

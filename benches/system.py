@@ -15,20 +15,18 @@ WINDOW = (5.10e-6, 5.15e-6)
 START_S = 0.4e-6
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted|timestep too small")
 
-root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"])
-netlist = Path(os.environ["SIGNOFF_NETLIST"])
-supply = float(os.environ["SIGNOFF_VDD"])
-
-# ngspice lowers the case of sim_args paths, so the compiled controller is linked here
-vvp = folder / "sar_trim.vvp"
-vvp.unlink(missing_ok=True)
-vvp.symlink_to(root / "build/rtl/sar_trim.vvp")
+def controller_code(time, vectors, supply):
+    """Final trim code on the pins, once trim_done has risen after the start and not before it."""
+    done = vectors["v(trim_done)"] > supply / 2
+    if done[time < START_S].any() or not done[-1]:
+        raise SystemExit("trim_done did not rise after the start, or was high before it")
+    return sum(int(vectors[f"v(trim_code{bit})"][-1] > supply / 2) << bit for bit in range(5))
 
 
-def run(name, body):
+def run(folder, name, body):
     deck = folder / f"{name}.sp"
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
     deck.write_text(f"* {name} at {os.environ['SIGNOFF_CORNER']}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -38,30 +36,41 @@ def run(name, body):
     return log
 
 
-# REFERENCE SEARCH, ONE OPERATING POINT A BIT
-log = run("system_search", (root / "benches/system_search.sp").read_text().split("\n", 1)[1])
-found = re.findall(r"(?m)^code = (\d+)\s*$", log)
-if len(found) != 1:
-    sys.exit(f"the operating-point search printed {len(found)} codes")
-reference = int(found[0])
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
 
-# WHOLE MACRO WITH THE CONTROLLER
-body = (root / "benches/system.sp").read_text().split("\n", 1)[1]
-cosim = (root / "circuit/sar_trim_cosim.sp").read_text().replace("$ROOT/build/rtl/sar_trim.vvp", "./sar_trim.vvp")
-(folder / "sar_trim_cosim.sp").write_text(cosim)
-body = body.replace(".include circuit/sar_trim_cosim.sp", f".include {folder / 'sar_trim_cosim.sp'}")
-run("system", body)
+    # ngspice lowers the case of sim_args paths, so the compiled controller is linked here
+    vvp = folder / "sar_trim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(root / "build/rtl/sar_trim.vvp")
 
-time, vectors = rf.read_wrdata(folder / "system.txt", required=("v(rf_in)", "v(mix)", "v(trim_done)", *(f"v(trim_code{bit})" for bit in range(5))))
-done = vectors["v(trim_done)"] > supply / 2
-if done[time < START_S].any() or not done[-1]:
-    sys.exit("trim_done did not rise after the start, or was high before it")
-code = sum(int(vectors[f"v(trim_code{bit})"][-1] > supply / 2) << bit for bit in range(5))
-print(f"search_code = {reference}")
-print(f"code = {code}")
-if abs(code - reference) > 1:
-    sys.exit(f"the controller found code {code}, the operating-point search {reference}")
+    # REFERENCE SEARCH, ONE OPERATING POINT A BIT
+    log = run(folder, "system_search", (root / "benches/system_search.sp").read_text().split("\n", 1)[1])
+    found = re.findall(r"(?m)^code = (\d+)\s*$", log)
+    if len(found) != 1:
+        sys.exit(f"the operating-point search printed {len(found)} codes")
+    reference = int(found[0])
 
-pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *WINDOW)
-mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *WINDOW)
-print(f"gain_db = {20 * math.log10(mix / pad):.3f}")
+    # WHOLE MACRO WITH THE CONTROLLER
+    body = (root / "benches/system.sp").read_text().split("\n", 1)[1]
+    cosim = (root / "circuit/sar_trim_cosim.sp").read_text().replace("$ROOT/build/rtl/sar_trim.vvp", "./sar_trim.vvp")
+    (folder / "sar_trim_cosim.sp").write_text(cosim)
+    body = body.replace(".include circuit/sar_trim_cosim.sp", f".include {folder / 'sar_trim_cosim.sp'}")
+    run(folder, "system", body)
+
+    time, vectors = rf.read_wrdata(folder / "system.txt", required=("v(rf_in)", "v(mix)", "v(trim_done)", *(f"v(trim_code{bit})" for bit in range(5))))
+    code = controller_code(time, vectors, supply)
+    print(f"search_code = {reference}")
+    print(f"code = {code}")
+    if abs(code - reference) > 1:
+        sys.exit(f"the controller found code {code}, the operating-point search {reference}")
+
+    pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *WINDOW)
+    mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *WINDOW)
+    print(f"gain_db = {20 * math.log10(mix / pad):.3f}")
+
+
+if __name__ == "__main__":
+    main()

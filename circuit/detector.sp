@@ -19,7 +19,7 @@ XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * PAD FOLLOWER
 * 28 fF from rf_in, under the 30 fF allowed on the pad
 XCin rf_in g_in sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
-XRin vfb g_in vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRin vfb g_in vss sky130_fd_pr__res_high_po w=0.35 l=64
 XMf_in vdd g_in det_in vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMs_in det_in vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XChold_in det_in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -29,7 +29,7 @@ XMoff_in det_in test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 * MIM-only divider of about 0.06 brings the mix swing down to the pad follower's at 21 dB of gain
 XCtop mix g_mix sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
 XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
-XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=64
 XMf_mix vdd g_mix det vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMs_mix det vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XChold_mix det vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -37,7 +37,7 @@ XMoff_mix det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 
 
 * IDLE FOLLOWER
 XCidle g_idle vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
-XRidle vfb g_idle vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRidle vfb g_idle vss sky130_fd_pr__res_high_po w=0.35 l=64
 XMf_ref vdd g_idle det_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 XMs_ref det_ref vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XChold_ref det_ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11

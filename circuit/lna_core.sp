@@ -11,5 +11,6 @@ Xreplica vss ia ib va vb trim_replica
 Xcomparator vdd vss vbn va vb cmp comparator
 
 * TEST MODE
-Xdetector rf_in mix va test_en det det_in det_ref vdd vss detector
+* The detector returns on vss_rf: stage 2's signal current bounces vss by about as much as the pad swings.
+Xdetector rf_in mix va test_en det det_in det_ref vdd vss_rf detector
 .ends lna_core

@@ -29,7 +29,7 @@ COIL_Q = 30.0
 C3_SHARE = 0.85                  # C23 in series with Cgs keeps 85 % of the gate capacitance
 
 # INPUT STAGE LOAD
-COIL_SRC_NH = 1.35               # off-chip degeneration Ls, Q = 30
+COIL_SRC_NH = 0.9                # off-chip degeneration Ls, Q = 30; below 1 nH the gate sits nearer its noise optimum
 REPLICA_A = 45e-6                # M_A current at the trimmed centre (M1 = 120 x M_A)
 CASCODE_GATE_V = 1.29            # vcas from the bias block at tt
 LOAD_SPREAD = (0.8, 1.0, 1.2)    # wT*Ls after trim follows R_S only

@@ -1,0 +1,15 @@
+import re
+from pathlib import Path
+
+
+def held_temperature(folder):
+    """The temperature that a held-code run moved to, checked against ngspice's own analysis lines; None if it did not move."""
+    log = (Path(folder) / "run.log").read_text(errors="replace")
+    moved = re.findall(r"(?m)^held at (-?\d+) C\s*$", log)
+    if not moved:
+        return None
+    temperature = float(moved[-1])
+    analysed = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log.split(moved[-1] + " C", 1)[1])}
+    if analysed != {temperature}:
+        raise SystemExit(f"the held-code analyses ran at {sorted(analysed)} C, not {temperature:g} C")
+    return temperature

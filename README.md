@@ -28,22 +28,34 @@ Every figure is from `signoff run signoff/lna.toml` (schematic with estimated wi
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst from 2.2 to 2.7 GHz (dB) | at most -8 (stretch -10 at tt) | -13.5 | -12.0 | -11.9 | -11.2 |
-| voltage gain, pad to mix, 2.45 GHz (dB) | at least 13 | 20.7 | 20.8 | 21.9 | 19.7 |
-| voltage gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 20.1 | 20.2 | 21.3 | 18.8 |
-| NF at 2.45 GHz (dB) | at most 5.0 (stretch 4.0 at tt) | 3.86 | 4.97 | 3.43 | 3.21 |
-| input 1 dB compression (dBm) | at least -22 | -13.7 | -18.9 | -17.6 | -12.0 |
-| mu, 0.1 to 10 GHz, 50 ohm ports | above 1 | 1.31 | 1.27 | 1.30 | 1.32 |
-| test-mode gain error (dB) | at most 2 | 0.19 | 0.41 | 0.47 | 1.87 |
-| supply current (mA) | at most 12 | 7.90 | | | |
-| whole macro with the controller, gain (dB) | at least 15 at tt, 13 elsewhere | 20.7 | 20.5 | 22.1 | 19.7 |
+| S11, worst from 2.2 to 2.7 GHz (dB) | at most -8 (stretch -10 at tt) | -14.4 | -12.5 | -11.9 | -11.9 |
+| voltage gain, pad to mix, 2.45 GHz (dB) | at least 13 | 22.2 | 22.5 | 23.0 | 21.0 |
+| voltage gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 20.9 | 21.1 | 21.6 | 20.0 |
+| NF at 2.45 GHz (dB) | at most 5.0 (stretch 4.0 at tt) | 3.59 | 4.56 | 3.21 | 2.99 |
+| input 1 dB compression (dBm) | at least -22 | -15.2 | -19.5 | -19.0 | -13.2 |
+| mu, 0.1 to 10 GHz, 50 ohm ports | above 1 | 1.30 | 1.26 | 1.29 | 1.38 |
+| test-mode gain error (dB) | at most 2 | 0.14 | 0.09 | 0.68 | 0.98 |
+| supply current (mA) | at most 12 | 7.98 | | | |
+| whole macro with the controller, gain (dB) | at least 15 at tt, 13 elsewhere | 22.2 | 22.4 | 23.1 | 21.1 |
+
+The p1db bench also prints the peak swings at -22 dBm: 35 to 36 mV at g1, 138 to 150 mV at out1 and 303 to 350 mV at mix over the four corners.
+
+A part keeps its code when its temperature changes. The held benches trim at the corner's temperature and then run at the other end of the range (-40 C after a warm trim, 105 C after a cold one). These are rows of the project's own configuration.
+
+| row, code held | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S11 (dB) | at most -8 | -13.9 | -12.1 | -12.1 | -11.4 |
+| gain at 2.45 GHz (dB) | at least 13 | 21.9 | 23.2 | 22.5 | 21.9 |
+| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 20.7 | 21.9 | 21.0 | 20.6 |
+| NF (dB) | at most 5.0 | 2.98 | 3.07 | 4.72 | 4.33 |
+| input 1 dB compression (dBm) | at least -22 | -14.6 | -19.3 | -19.2 | -13.7 |
 
 | row over mismatch at tt, 10 samples | limit | worst |
 |---|---|---|
-| voltage gain at 2.45 GHz (dB) | at least 13 | 20.6 |
-| test-mode gain error (dB) | at most 2 | 0.75 |
-| first-stage current after trim, all corners (mA) | reported | 2.32 to 4.17 |
-| first-stage current at mid code, all corners (mA) | reported | 2.92 to 4.32 |
+| voltage gain at 2.45 GHz (dB) | at least 13 | 21.8 |
+| test-mode gain error (dB) | at most 2 | 1.76 |
+| first-stage current after trim, all corners (mA) | reported | 1.87 to 4.50 |
+| first-stage current at mid code, all corners (mA) | reported | 2.52 to 4.50 |
 
 The trim controller's self-checking bench ends with 0 failures and 0 unknown outputs, and its OpenROAD flow on sky130hd routes with 0 violations, with setup and hold slack of 9.26 and 0.64 ns at the slow corner and 9.77 and 0.16 ns at the fast one. The Verilog-A model, the drawn core and its extraction are not built yet, and `signoff/pending` lists them.
 
@@ -66,11 +78,11 @@ The trim controller's self-checking bench ends with 0 failures and 0 unknown out
 | trim_code[4:0], trim_done | digital out | result of the last search |
 | det, det_in, det_ref | analog out | mix, pad and idle followers; held at vss when test_en is low |
 
-The board coils are L1 = 2.70 nH, L2 = 3.04 nH and Ls = 1.35 nH at Q = 30, written by `sizing/match.py` into `benches/fixtures/coils.inc`.
+The board coils are L1 = 2.70 nH, L2 = 2.57 nH and Ls = 0.90 nH at Q = 30, written by `sizing/match.py` into `benches/fixtures/coils.inc`.
 
 ## Test mode
 
-With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, and takes the two changes. The gain is 10 log10 of the ratio of the det change to the det_in change plus an offset from `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt. The changes are 0.07 to 0.2 mV, so the meter must resolve 10 uV on a differential reading, and the bench rounds every reading to 10 uV.
+With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, and takes the two changes. The gain is 10 log10 of the ratio of the det change to the det_in change plus an offset from `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt. The changes are 0.06 to 0.35 mV, so the meter must resolve 10 uV on a differential reading, and the bench rounds every reading to 10 uV. The detector returns on vss_rf, because stage 2's signal current bounces vss by about as much as the pad swings.
 
 ## Running it
 
