@@ -1,0 +1,58 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+import match  # noqa: E402
+
+
+def test_chebyshev_prototype_values():
+    # 0.1 dB ripple, order 2, from the standard tables
+    assert match.chebyshev_g(2, 0.1) == pytest.approx([1.0, 0.8431, 0.6220, 1.3554], abs=2e-4)
+    # 0.5 dB ripple, order 3
+    assert match.chebyshev_g(3, 0.5) == pytest.approx([1.0, 1.5963, 1.0967, 1.5963, 1.0], abs=2e-4)
+
+
+def test_mim_side_for_a_capacitance():
+    assert match.mim(1e-12) == pytest.approx(22.21, abs=0.01)
+    assert match.mim(4e-12) == pytest.approx(44.57, abs=0.01)
+
+
+def committed_values():
+    text = (ROOT / "circuit/lna_match.sp").read_text()
+    values = {}
+    for name, side in re.findall(r"(?m)^X(c\w+) \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=", text):
+        values[name] = match.MIM_CA_F_PER_UM2 * (float(side) + match.MIM_DW_UM) ** 2
+    coils = dict(re.findall(r"(\w+)=(\S+)", (ROOT / "benches/fixtures/coils.inc").read_text().split("\n")[1]))
+    values.update(coil1=float(coils["coil1"]), coil2=float(coils["coil2"]), ls=float(coils["coil_src"]))
+    if set(values) != {"c01", "cr1", "c12", "cr2", "c23", "coil1", "coil2", "ls"}:
+        raise AssertionError(f"unreadable match netlist: {sorted(values)}")
+    return values
+
+
+@pytest.fixture(scope="module")
+def loads(tmp_path_factory):
+    return match.gate_impedance(tmp_path_factory.mktemp("gate"), ROOT / "circuit/lna_cascode.sp")
+
+
+def test_gate_load_is_a_lossy_capacitance(loads):
+    for load in loads:
+        gate = match.load_at(load, 2.45e9)
+        assert 10 < gate.real < 200
+        assert gate.imag < 0
+
+
+def test_committed_match_holds_its_ripple_with_each_trimmed_load(loads):
+    values = committed_values()
+    for load in loads:
+        assert match.worst_db(values, [load], match.BAND) < -12.0
+
+
+def test_omega_slip_ruins_the_match(loads):
+    values = committed_values()
+    slipped = {name: value * (2 * math.pi if name in ("c01", "cr1", "c12", "cr2") else 1) for name, value in values.items()}
+    assert match.worst_db(slipped, loads, match.BAND) > -5.0

@@ -1,10 +1,10 @@
 # Gate load far from wT*Ls
 
-The first match was sized for a load of R = wT*Ls = 130 ohm in series with Cgs. The AC bench gave S11 of -5.5 to -8 dB across the band.
+The first match was sized for a load of R = wT*Ls = 130 ohm in series with Cgs. The ac bench at tt (`signoff sim signoff/lna.toml ac --corner tt`, schematic) gave S11 of -5.5 to -8 dB across the band.
 
 ## Cause
 
-An ngspice run of the gate impedance showed about 40 - j60 ohm at 2.45 GHz, not 130 ohm. Cgb in weak inversion (about 220 fF) and the Miller part of Cgd hang on the gate beside the Cgs branch, so the real part that the degeneration makes is shunted down. The textbook load does not describe this device.
+An ngspice AC run of the gate impedance at tt (the deck that `sizing/match.py` now writes) showed about 40 - j60 ohm at 2.45 GHz, not 130 ohm. Cgb in weak inversion (about 220 fF) and the Miller part of Cgd hang on the gate beside the Cgs branch, so the real part that the degeneration makes is shunted down. The textbook load does not describe this device.
 
 ## Fix
 

@@ -1,6 +1,6 @@
 # Match band not reachable with a narrow input device
 
-The first M1 was 96 fingers of 2 um (W = 192 um) at 4 mA, chosen for fT near 45 GHz. `sizing/match.py` could not size a second-order band of 31 % with it. Every choice of coil and load gave a negative resonator capacitor at res2.
+The first M1 was 96 fingers of 2 um (W = 192 um) at 4 mA, chosen for fT near 45 GHz. `python3 sizing/match.py` could not size a second-order band of 31 % with it. Every choice of coil and load gave a negative resonator capacitor at res2.
 
 ## Cause
 

@@ -4,7 +4,7 @@ The noise bench was to hold the source resistor at 290 K with an instance `temp=
 
 ## Cause
 
-In ngspice 45 the noise temperature of such a resistor comes out as the given temperature plus TNOM, so 317 K at every corner. That reads about 0.2 dB high at 3 dB of NF.
+In small resistor decks run by hand in ngspice 45 (not kept), the noise temperature of such a resistor comes out as the given temperature plus TNOM, so 317 K at every corner. That reads about 0.2 dB high at 3 dB of NF.
 
 ## Fix
 

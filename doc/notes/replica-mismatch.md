@@ -1,10 +1,10 @@
 # Trim loop amplifying the replica's own mismatch
 
-In 10 mismatch samples at tt the code ran from 11 to 22, and the trimmed core current spread more than the untrimmed one.
+In 10 mismatch samples of a by-hand trim-loop deck at tt (schematic; the deck is not kept) the code ran from 11 to 22, and the trimmed core current spread more than the untrimmed one.
 
 ## Cause
 
-M_A was a single 2 um finger. The kit's mismatch model gives it about 12.9 mV of Vgs sigma, against 3.6 mV for one LSB at the comparator input. The comparator itself contributes 0.22 mV.
+M_A was a single 2 um finger. The kit's mismatch model gives it about 12.9 mV of Vgs sigma, against 3.6 mV for one LSB at the comparator input. The comparator itself contributes 0.22 mV, from 40 mismatch samples of a by-hand comparator deck at tt (schematic; not kept).
 
 ## Fix
 

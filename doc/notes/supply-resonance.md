@@ -1,6 +1,6 @@
 # Stability dip at 1.6 GHz
 
-With the mu sweep at 10 MHz steps, ff_cold showed mu of 1.07 at 1.60 GHz, with S21 peaking and S22 dipping over about 30 MHz. A 50 MHz sweep had caught it only by chance, and a decoupling change of 2 pF moved it to 0.87.
+With the mu sweep at 10 MHz steps, the ac bench at ff_cold (`signoff sim signoff/lna.toml ac --corner ff_cold`, schematic) showed mu of 1.07 at 1.60 GHz, with S21 peaking and S22 dipping over about 30 MHz. A 50 MHz sweep had caught it only by chance, and a decoupling change of 2 pF moved it to 0.87.
 
 ## Cause
 
@@ -8,4 +8,4 @@ The 10 pF of vdd decoupling in the cascode returns to vss_rf. With the 0.5 nH bo
 
 ## Fix
 
-The decoupling bank now has 8 ohm of res_generic_po in series, near sqrt(L/C), which damps the loop. mu at ff_cold went to 1.38. The ac bench sweeps mu in 10 MHz steps, so a resonance of this width cannot fall between points.
+The decoupling bank now has 8 ohm of res_generic_po in series, near sqrt(L/C), which damps the loop. mu at ff_cold went to 1.38 in the same bench. The ac bench sweeps mu in 10 MHz steps, so a resonance of this width cannot fall between points.
