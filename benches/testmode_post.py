@@ -58,9 +58,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, vectors = rf.read_wrdata(folder / "testmode.txt", required=("v(rf_in)", "v(mix)", "v(det)", "v(det_in)", "v(det_ref)"))
 
-    exact = ratio_db(change(time, vectors, "det", True), change(time, vectors, "det_in", True))
-    print(f"det_change_mv = {1e3 * change(time, vectors, 'det', True):.4f}")
-    print(f"det_in_change_mv = {1e3 * change(time, vectors, 'det_in', True):.4f}")
+    det_change = change(time, vectors, "det", True)
+    det_in_change = change(time, vectors, "det_in", True)
+    exact = ratio_db(det_change, det_in_change)
+    print(f"det_change_mv = {1e3 * det_change:.4f}")
+    print(f"det_in_change_mv = {1e3 * det_in_change:.4f}")
 
     pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *ON_WINDOW)
     mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *ON_WINDOW)

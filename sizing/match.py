@@ -32,7 +32,7 @@ C3_SHARE = 0.85                  # C23 in series with Cgs keeps 85 % of the gate
 COIL_SRC_NH = 0.9                # off-chip degeneration Ls, Q = 30; below 1 nH the gate sits nearer its noise optimum
 REPLICA_A = 45e-6                # M_A current at the trimmed centre (M1 = 120 x M_A)
 CASCODE_GATE_V = 1.29            # vcas from the bias block at tt
-LOAD_SPREAD = (0.8, 1.0, 1.2)    # wT*Ls after trim follows R_S only
+LOAD_SPREAD = (0.8, 1.0, 1.2)    # replica current scales; wT*Ls after trim follows R_S only
 
 # FIXTURE PARASITICS
 PAD_F = 150e-15
@@ -235,7 +235,7 @@ def write_netlist(path, values, normalised, f0, predicted):
         f"* g = {', '.join(f'{g:.4f}' for g in normalised['g'])}; lambda1 = {normalised['lambda'][0]:.4f}, lambda2 = {normalised['lambda'][1]:.4f}, R0 = {normalised['r0']:.1f} ohm",
         f"* J1 = {j1:.4f}, J2 = {j2:.4f}, J3 = {j3:.4f}, rho2 = {normalised['rho2']:.4f}, rho_e = {normalised['rho_e']:.4f}",
         f"* off-chip: L1 = {values['coil1'] * 1e9:.2f} nH, L2 = {values['coil2'] * 1e9:.2f} nH, Ls = {values['ls'] * 1e9:.3f} nH (Q = 30)",
-        f"* predicted worst S11 over the ripple band with wT*Ls at x0.8, x1 and x1.2: {predicted:.1f} dB",
+        f"* predicted worst S11 over the ripple band with the replica current at x0.8, x1 and x1.2: {predicted:.1f} dB",
         ".subckt lna_match rf_in res1 res2 g1 vss_rf",
     ]
     reasons = {
