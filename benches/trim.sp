@@ -17,5 +17,8 @@ echo "core_untrimmed_ma = $untrimmed_ma"
 echo "core_ma = $&trimmed"
 let offset = 1000 * (v(xdut.va) - v(xdut.vb))
 echo "va_minus_vb_mv = $&offset"
+echo "vbp_v = $&v(xdut.vbp)"
+let pfet_room = v(vdd_board) - v(xdut.vbp)
+echo "vsg_m4_v = $&pfet_room"
 .endc
 .end

@@ -1,10 +1,12 @@
 * TRIM SEARCH, MSB FIRST
 * Control-block lines. The deck drives the code pins from sources vcode0 to vcode4
 * and has top-level nodes cmp and vdd_board. Sources are altered in place, with no
-* reset, so a d_cosim instance in the same deck is never reloaded.
+* reset, so a d_cosim instance in the same deck is never reloaded. The comparator
+* is enabled for the search only, as the controller does.
 op
 let trim_supply = v(vdd_board)
 set trim_supply = "$&trim_supply"
+alter @vcmp_en[dc] = $trim_supply
 foreach bit 0 1 2 3
   alter @vcode$bit[dc] = 0
 end
@@ -32,4 +34,5 @@ foreach bit 4 3 2 1 0
   set trim_weight = "$&trim_half"
 end
 
+alter @vcmp_en[dc] = 0
 echo "code = $trim_code"

@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias vbn vcas vbp
+.subckt bias vdd vss ibias vbn vbn_cmp vcas vbp
 
 * REFERENCE DIODE
 * Unit nfet for every vbn mirror: W=8 L=2 carries 5 uA.
@@ -13,19 +13,35 @@ XN4 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=
 XRF ibias vbn sky130_fd_pr__res_generic_po w=1 l=220 ; 10 kOhm
 XCF vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF, corner near 16 MHz
 
+* COMPARATOR BRANCH
+* The comparator's output sink kicks its bias gate by tens of millivolts at
+* each edge, so it gets a diode of its own behind a pfet mirror, and no kick
+* reaches ibias, vbn or the DAC reference.
+XN11 cmp_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; one unit, 5 uA
+XP3 cmp_ref cmp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 vbn_cmp cmp_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN12 vbn_cmp vbn_cmp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; diode unit of the comparator's sinks
+XCF_CMP vbn_cmp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF
+
 * VBP
 XN5 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 4 units, 20 uA
 XN6 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; unit
 XN7 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; unit
 XN8 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; unit
-XP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; load unit, each copy on vbp carries 20 uA
+XP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; load unit, each copy on vbp carries 20 uA
+
+* VBP DECOUPLING
+XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF to vdd, the rail M4 and the diode share
 
 * VCAS
 * vcas = Vgs of XN9 at M2's current density plus the triode drop of XN10,
 * which follows M1's VDSAT over corners and holds M1 near 0.4 V of Vds.
-XP2 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one load unit, 20 uA
+XP2 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one load unit, 20 uA
 XN9 vcas vcas x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA/um as in M2, same L and body effect
 XN10 x vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; triode, about 0.45 V at 20 uA, so M1 keeps 0.4 V of Vds
+
+* VCAS DECOUPLING
+XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF here, 2 pF more at M2's gate
 
 * WIRE LOAD
 * Estimates until the block is drawn.
@@ -34,4 +50,6 @@ C2 vbn vss 10f
 C3 vbp vss 5f
 C4 vcas vss 5f
 C5 x vss 2f
+C6 vbn_cmp vss 5f
+C7 cmp_ref vss 2f
 .ends bias

@@ -1,4 +1,4 @@
-.subckt sar_trim_cosim vdd vss trim_clk rst_n trim_start cmp code0 code1 code2 code3 code4 trim_done
+.subckt sar_trim_cosim vdd vss trim_clk rst_n trim_start cmp code0 code1 code2 code3 code4 trim_done cmp_en
 
 * INPUT BUFFERS
 * Every input passes a transistor inverter pair before its bridge, so the pin
@@ -30,10 +30,10 @@ xcmp_bn cmp_b cmp_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.1
 ain [%vd(clk_b vss) %vd(rst_n_b vss) %vd(start_b vss) %vd(cmp_b vss)] [clk_d rst_n_d start_d cmp_d] sar_trim_in
 .model sar_trim_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p
 
-artl [clk_d rst_n_d start_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d] sar_trim_rtl
+artl [clk_d rst_n_d start_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d en_d] sar_trim_rtl
 .model sar_trim_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim.vvp"] delay=300p
 
-aout [code4_d code3_d code2_d code1_d code0_d done_d] [%vd(code4_a vss) %vd(code3_a vss) %vd(code2_a vss) %vd(code1_a vss) %vd(code0_a vss) %vd(done_a vss)] sar_trim_out
+aout [code4_d code3_d code2_d code1_d code0_d done_d en_d] [%vd(code4_a vss) %vd(code3_a vss) %vd(code2_a vss) %vd(code1_a vss) %vd(code0_a vss) %vd(done_a vss) %vd(en_a vss)] sar_trim_out
 .model sar_trim_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 
 * OUTPUT DRIVERS
@@ -68,6 +68,11 @@ xdone_nn done_n done_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=
 xdone_dp trim_done done_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.4 ad=0.70 as=0.70 pd=5.38 ps=5.38 nf=1
 xdone_dn trim_done done_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
+xen_np en_n en_a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xen_nn en_n en_a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xen_dp cmp_en en_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.4 ad=0.70 as=0.70 pd=5.38 ps=5.38 nf=1
+xen_dn cmp_en en_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
 * WIRE ESTIMATES
 cw_clk trim_clk vss 5f
 cw_rst rst_n vss 5f
@@ -79,5 +84,6 @@ cw_code2 code2 vss 5f
 cw_code3 code3 vss 5f
 cw_code4 code4 vss 5f
 cw_done trim_done vss 5f
+cw_en cmp_en vss 5f
 
 .ends sar_trim_cosim

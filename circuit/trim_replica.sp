@@ -2,34 +2,35 @@
 
 * M_A
 * ia and ib are the force pins, va and vb the sense pins, joined by the diode's poly gate strap.
-XMA ia va vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; four fingers of M1, so M1 = 120 x M_A and sigma Vgs is 6.5 mV
+XMA ia va vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6 ; 16 fingers of M1, so M1 = 30 x M_A and sigma Vgs near 3.2 mV
 XRA ia va sky130_fd_pr__res_generic_po w=1 l=1 ; gate strap
 
 * M_B, K = 16
-XMB1 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; same finger as M_A, K = 16 for the largest slope of va - vb
-XMB2 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB3 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB4 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB5 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB6 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB7 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB8 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB9 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB10 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB11 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB12 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB13 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB14 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB15 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
-XMB16 ib vb s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4 ; copy
+XMB1 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6 ; same fingers as M_A, K = 16 for the largest slope of va - vb
+XMB2 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB3 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB4 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB5 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB6 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB7 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB8 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB9 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB10 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB11 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB12 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB13 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB14 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB15 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
+XMB16 ib vb s vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=5.28 as=5.61 pd=37.3 ps=39.6
 XRB ib vb sky130_fd_pr__res_generic_po w=1 l=1 ; gate strap
-XRS s vss sky130_fd_pr__res_generic_po w=2 l=105 ; R_S, 2.5 kOhm puts the typical balance at code 16, w=2 for matching
 
-* WIRE LOAD
-* Estimates until the block is drawn.
-C1 ia vss 5f
-C2 va vss 5f
-C3 ib vss 5f
-C4 vb vss 5f
-C5 s vss 5f
+* DUMMIES
+* One tied-off finger at each end of the three diffusions, M_B's beside its source
+XDB1 s vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XDB2 s vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XDA1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XDA2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XDB3 s vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XDB4 s vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.66 as=0.62 pd=4.66 ps=4.62
+XRS s vss sky130_fd_pr__res_generic_po w=8 l=95 ; R_S, 566 ohm sets gm of M_A, and so of M1, 10 % above the first cut's for noise margin when hot
 .ends trim_replica

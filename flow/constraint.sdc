@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 
 # PORTS
 set inputs [get_ports {rst_n trim_start cmp}]
-set outputs [get_ports {trim_code[*] trim_done}]
+set outputs [get_ports {trim_code[*] trim_done cmp_en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 $outputs

@@ -7,7 +7,8 @@ module sar_trim (
   input  logic       trim_start,
   input  logic       cmp,
   output logic [4:0] trim_code,
-  output logic       trim_done
+  output logic       trim_done,
+  output logic       cmp_en
 );
 
   localparam logic [4:0] MID_CODE   = 5'b10000;
@@ -40,26 +41,36 @@ module sar_trim (
   // The code changes on the first edge of a step and is judged on the edge
   // after the eighth clock. The cmp_sync read there left the comparator six
   // clocks after the change (600 ns at 10 MHz), which covers its 400 ns
-  // settling with the two synchroniser clocks on top.
+  // settling with the two synchroniser clocks on top. The comparator is
+  // enabled with the search and given one whole step to wake before the
+  // first decision, because it draws no current while disabled.
   logic       busy;
+  logic       waking;
   logic [4:0] test_bit;  // one-hot, bit under test
   logic [2:0] hold_count;
+
+  assign cmp_en = busy;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_code  <= MID_CODE;
       trim_done  <= 1'b0;
       busy       <= 1'b0;
+      waking     <= 1'b0;
       test_bit   <= 5'b00000;
       hold_count <= 3'd0;
     end else if (start_rise) begin
       trim_code  <= MID_CODE;
       trim_done  <= 1'b0;
       busy       <= 1'b1;
+      waking     <= 1'b1;
       test_bit   <= 5'b10000;
       hold_count <= 3'd0;
     end else if (busy) begin
-      if (hold_count == LAST_CLOCK) begin
+      if (hold_count == LAST_CLOCK && waking) begin
+        waking     <= 1'b0;
+        hold_count <= 3'd0;
+      end else if (hold_count == LAST_CLOCK) begin
         trim_code  <= (cmp_sync ? trim_code : trim_code & ~test_bit) | (test_bit >> 1);
         test_bit   <= test_bit >> 1;
         hold_count <= 3'd0;

@@ -4,7 +4,7 @@ module tb_sar_trim;
 
   localparam logic [4:0] MID_CODE = 5'b10000;
   localparam int STEP_CLOCKS   = 8;
-  localparam int START_TO_DONE = 43;   // two synchroniser edges, one to load, five steps of eight
+  localparam int START_TO_DONE = 51;   // two synchroniser edges, one to load, a wake step and five steps of eight
   localparam int TIMEOUT       = 200;
   localparam realtime SETTLE   = 5.0;  // output check after a reset edge, ns
 
@@ -14,6 +14,7 @@ module tb_sar_trim;
   logic       cmp        = 1'b0;
   logic [4:0] trim_code;
   logic       trim_done;
+  logic       cmp_en;
 
   realtime period    = 100.0;          // 10 MHz
   realtime cmp_delay = 250.0;
@@ -29,16 +30,17 @@ module tb_sar_trim;
   // COMPARATOR MODEL
   // cmp is 1 while the code is at or below the target, so a correct search
   // ends on the target itself. Each change reaches cmp only cmp_delay later,
-  // and until then cmp still shows the decision on the previous code.
-  always @(trim_code, target)
-    cmp <= #(cmp_delay) ((trim_code <= target) === 1'b1);
+  // and until then cmp still shows the decision on the previous code. A
+  // disabled comparator holds cmp low, and one just enabled needs cmp_delay.
+  always @(trim_code, target, cmp_en)
+    cmp <= #(cmp_delay) ((cmp_en && trim_code <= target) === 1'b1);
 
   // CHECKS
   // Icarus 13 misjudges $isunknown on a concatenation, so the outputs are
   // gathered into one vector first.
   function automatic bit outputs_unknown();
-    logic [5:0] outputs;
-    outputs = {trim_code, trim_done};
+    logic [6:0] outputs;
+    outputs = {trim_code, trim_done, cmp_en};
     return $isunknown(outputs);
   endfunction
 
@@ -51,8 +53,8 @@ module tb_sar_trim;
     if (outputs_unknown()) begin
       unknown_outputs++;
       $display("UNKNOWN %t: %s, code %b, done %b", $realtime, label, trim_code, trim_done);
-    end else if (trim_code !== MID_CODE || trim_done !== 1'b0) begin
-      fail($sformatf("%s: code %b, done %b", label, trim_code, trim_done));
+    end else if (trim_code !== MID_CODE || trim_done !== 1'b0 || cmp_en !== 1'b0) begin
+      fail($sformatf("%s: code %b, done %b, cmp_en %b", label, trim_code, trim_done, cmp_en));
     end
   endtask
 
@@ -73,6 +75,9 @@ module tb_sar_trim;
 
       if (rst_n && last_done === 1'b1 && trim_done === 1'b1 && trim_code !== last_code)
         fail($sformatf("code moved from %b to %b with trim_done high", last_code, trim_code));
+
+      if (trim_done === 1'b1 && cmp_en !== 1'b0)
+        fail("comparator enabled with trim_done high");
 
       if (trim_code !== last_code) begin
         if (rst_n && trim_code !== MID_CODE && clocks_since_change < STEP_CLOCKS)
@@ -101,7 +106,8 @@ module tb_sar_trim;
   endtask
 
   // Counts rising clock edges from trim_start rising until trim_done is seen
-  // high again after it went low.
+  // high again after it went low. The comparator must be enabled from the
+  // third edge, once the start has passed its synchroniser, until done.
   task automatic wait_done(output int latency);
     bit seen_low = 1'b0;
     latency = 0;
@@ -113,6 +119,8 @@ module tb_sar_trim;
         seen_low = 1'b1;
       else if (seen_low && trim_done === 1'b1)
         return;
+      if (latency >= 3 && trim_done === 1'b0 && cmp_en !== 1'b1)
+        fail($sformatf("comparator disabled during a search, %0d clocks after the start", latency));
     end
     fail("trim_done never followed trim_start");
   endtask
