@@ -11,8 +11,9 @@ from pathlib import Path
 import rf
 
 FREQUENCY = 2.45e9
-WINDOW = (5.10e-6, 5.15e-6)
-START_S = 0.4e-6
+WINDOWS = ((8.00e-6, 8.05e-6), (8.45e-6, 8.50e-6))  # after the bias has settled from the RF step at 7.6 us
+START_S = 2.0e-6
+DISABLE_S = 100e-9  # the disabled comparator pulls cmp low within this of trim_done
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted|timestep too small")
 
 def controller_code(time, vectors, supply):
@@ -60,16 +61,26 @@ def main():
     body = body.replace(".include circuit/sar_trim_cosim.sp", f".include {folder / 'sar_trim_cosim.sp'}")
     run(folder, "system", body)
 
-    time, vectors = rf.read_wrdata(folder / "system.txt", required=("v(rf_in)", "v(mix)", "v(trim_done)", *(f"v(trim_code{bit})" for bit in range(5))))
+    time, vectors = rf.read_wrdata(folder / "system.txt", required=(
+        "v(rf_in)", "v(mix)", "v(trim_done)", "v(xdut.cmp)", *(f"v(trim_code{bit})" for bit in range(5))))
     code = controller_code(time, vectors, supply)
     print(f"search_code = {reference}")
     print(f"code = {code}")
     if abs(code - reference) > 1:
         sys.exit(f"the controller found code {code}, the operating-point search {reference}")
 
-    pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *WINDOW)
-    mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *WINDOW)
-    print(f"gain_db = {20 * math.log10(mix / pad):.3f}")
+    done_at = rf.first_rise(time, vectors["v(trim_done)"], supply / 2, after=START_S)
+    print(f"done_us = {1e6 * done_at:.3f}")
+    print(f"late_toggles = {rf.edges_after(time, vectors['v(xdut.cmp)'], supply / 2, done_at + DISABLE_S)}")
+
+    gains = []
+    for window in WINDOWS:
+        pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *window)
+        mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *window)
+        gains.append(20 * math.log10(mix / pad))
+    print(f"gain_db = {gains[0]:.3f}")
+    print(f"gain_late_db = {gains[1]:.3f}")
+    print(f"gain_drift_db = {abs(gains[1] - gains[0]):.4f}")
 
 
 if __name__ == "__main__":

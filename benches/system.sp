@@ -1,4 +1,4 @@
-* system: whole macro with the trim controller in d_cosim, then -30 dBm at 2.45 GHz
+* system: whole macro with the trim controller in d_cosim, from a supply ramp, then -30 dBm at 2.45 GHz
 .include benches/fixtures/coils.inc
 .include benches/fixtures/board.sp
 .include benches/fixtures/mixer.sp
@@ -6,24 +6,25 @@
 .include circuit/lna_top.sp
 .include circuit/sar_trim_cosim.sp
 
-Vsupply vdd_board 0 {vdd}
+* SUPPLY AND BIAS RAMP, NO OPERATING POINT
+Vsupply vdd_board 0 pwl(0 0 1u {vdd})
 Xboard rf_in res1 res2 src vdd vss vss_rf vdd_board board
 Xdut rf_in res1 res2 src mix vdd vss_rf vss ibias trim_clk rst_n trim_start test_en
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done det det_in det_ref lna_top
-Ibias vdd_board ibias 20u
+Ibias vdd_board ibias pwl(0 0 1u 20u)
 Rbias vdd_board ibias 1meg
 Xmixer mix if_bias mixer
 Vif_bias if_bias 0 0.5
 Vtest_en test_en 0 0
 
-* TESTER: 10 MHZ CLOCK, RESET, START, THEN -30 DBM CW FROM 5 US
+* TESTER: 10 MHZ CLOCK AFTER THE RAMP, RESET RELEASED AT 1.5 US, START AT 2 US, -30 DBM CW FROM 7.6 US
 Rclk clk_drive trim_clk 50
-Vclk clk_drive 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vclk clk_drive 0 pulse(0 {vdd} 1.05u 1n 1n 49n 100n)
 Rrst rst_drive rst_n 50
-Vrst rst_drive 0 pwl(0 0 200n 0 201n {vdd})
+Vrst rst_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
 Rstart start_drive trim_start 50
-Vstart start_drive 0 pwl(0 0 400n 0 401n {vdd} 700n {vdd} 701n 0)
-Vport1 port1 0 dc 0 sin(0 0.02 2.45e9 5u 0)
+Vstart start_drive 0 pwl(0 0 2u 0 2.001u {vdd} 2.3u {vdd} 2.301u 0)
+Vport1 port1 0 dc 0 sin(0 0.02 2.45e9 7.6u 0)
 Rport1 port1 rf_in 50
 
 .control
@@ -31,6 +32,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 20p 5.15u 0 1n
-wrdata system.txt v(rf_in) v(mix) v(trim_done) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4)
+tran 20p 8.5u 0 1n uic
+wrdata system.txt v(rf_in) v(mix) v(trim_done) v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(xdut.cmp) v(xdut.cmp_en) v(vdd) v(xdut.xcore.vbp) v(xdut.xcore.vcas) v(xdut.xcore.va)
 .endc

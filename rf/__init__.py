@@ -1,5 +1,6 @@
 from .compression import (available_power_dbm, emf_amplitude, fundamental_amplitude,
                           input_p1db_dbm, step_gains_db)
+from .edges import edges_after, first_rise
 from .errors import MeasurementError
 from .noise import (BOLTZMANN, T0, Contribution, format_contributors, nf_db, noise_contributors,
                     noise_factor)
