@@ -1,21 +1,29 @@
 .subckt lna_stage2 out1 mix vbp vdd vss
 * COUPLING
 * 2 pF against the 5 kohm bias path and the M3 gate, under 0.1 dB of loss at 2.45 GHz
-XCc out1 g3 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* Two equal units, because the kit limits a MIM plate to 30 um; together the 1946 fF of one 31 um plate
+XCc1 out1 g3 sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
+XCc2 out1 g3 sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
 
 * DRIVER
-* 80 fingers at 4 mA: gm 40 mS, Cgs near 0.12 pF on out1
-XM3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=80 ad=23 as=24 pd=23 ps=28
+* 80 fingers at 4 mA: gm 40 mS, Cgs near 0.12 pF on out1; one row, junctions as drawn
+XM3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=80 ad=26.4 as=27.0 pd=26.4 ps=31.0
 * 12 ohm of degeneration: enough for linearity now that the shunt load holds the mix swing down
 XRs3 s3 vss sky130_fd_pr__res_generic_po w=20 l=5.2
 * 200 units of the vbp reference (20 uA each) give 4 mA; lvt keeps vbp and M4 clear of the rail at -40 C and 1.62 V
-XM4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=400 nf=200 ad=58 as=59 pd=58 ps=63
+* Drawn as four rows of 50 fingers, one instance a row
+XM4a d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
+XM4b d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
+XM4c d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
+XM4d d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
 * Rf sets the M3 gate at its drain's DC and loads the output little
 XRf d3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * GAIN-SETTING LOAD
 * 72 ohm, AC-coupled, sets stage 2's gain near 3 dB; lowering gm3 instead would raise its input noise
-XCsh d3 sh sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, 32 ohm at 2.45 GHz in series with the shunt
+* 2 pF in two units, 32 ohm at 2.45 GHz in series with the shunt
+XCsh1 d3 sh sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
+XCsh2 d3 sh sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
 XRsh sh vss sky130_fd_pr__res_generic_po w=20 l=30
 
 * VBP DECOUPLING
@@ -25,14 +33,11 @@ XCbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * OUTPUT
 * 10 pF loses under 0.2 dB into the 140 - j65 ohm of the switch pair
-XCo1 d3 mix sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCo2 d3 mix sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCo3 d3 mix sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCo4 d3 mix sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-
-* WIRE ESTIMATES
-Cw_g3 g3 vss 5f
-Cw_d3 d3 vss 15f
-Cw_s3 s3 vss 5f
-Cw_mix mix vss 10f
+* Six units of 28.95 um hold the 10.19 pF of the four 35.5 um plates drawn before
+XCo1 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCo2 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCo3 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCo4 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCo5 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCo6 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
 .ends lna_stage2

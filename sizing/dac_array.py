@@ -98,7 +98,7 @@ HEAD = """\
 
 * REFERENCE
 * {sinks} vbn units of 5 uA sink {reference} uA from the {units} reference units, so a unit carries
-* about 7 uA and code 16 (24 units) near 170 uA, four times the first cut, for the larger replica.
+* about 8 uA and code 16 (24 units) near 190 uA, for the larger replica.
 """
 
 
@@ -129,7 +129,7 @@ def write(path, grid):
     lines += ["", "* UNIT ARRAY",
               f"* {ROWS} rows of {COLUMNS} as placed (R reference, Ab and Bb base legs, An and Bn bit n,",
               "* D dummies tied to vdd, filling the top and bottom rows). Every leg is point symmetric about the centre cell but",
-              "* A0 and B0, which sit either side of it. W=8 L=2 holds VDSAT near 0.2 V at 7 uA.",
+              "* A0 and B0, which sit either side of it. W=8 L=2 holds VDSAT near 0.2 V at 8 uA.",
               "* map:"]
     for row in grid:
         lines.append("*   " + " ".join(f"{leg:<2}" for leg in row))

@@ -30,7 +30,7 @@ C3_SHARE = 0.85                  # C23 in series with Cgs keeps 85 % of the gate
 
 # INPUT STAGE LOAD
 COIL_SRC_NH = 0.9                # off-chip degeneration Ls, Q = 30; below 1 nH the gate sits nearer its noise optimum
-REPLICA_A = 45e-6                # M_A current at the trimmed centre (M1 = 120 x M_A)
+REPLICA_A = 180e-6               # M_A current at the trimmed centre (M1 = 30 x M_A)
 CASCODE_GATE_V = 1.29            # vcas from the bias block at tt
 LOAD_SPREAD = (0.8, 1.0, 1.2)    # replica current scales; wT*Ls after trim follows R_S only
 
@@ -43,6 +43,7 @@ TRIM_RANGE = 0.3                 # refinement moves each capacitor by at most th
 # MIM cap_mim_m3_1: C = CA*(w + DW)*(l + DW)
 MIM_CA_F_PER_UM2 = 2.0e-15
 MIM_DW_UM = 0.15
+MIM_MAX_UM = 30.0                # lmax and wmax of the kit's device generator in Magic
 
 
 def chebyshev_g(order, ripple_db):
@@ -66,7 +67,7 @@ Xc g1 src out1 vb1 vcas vdd 0 lna_cascode
 Ls src ls_tap {coil_src}
 Rls ls_tap 0 {coil_loss}
 Cpad_src src 0 150f
-XMA vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=8.3 ps=10.4
+XMA vb1 vb1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16 ad=4.64 as=5.22 pd=36.6 ps=38.7
 Ia vdd vb1 {current}
 Vcas vcas 0 {cascode_gate}
 Iin 0 g1 dc 0 ac 1
@@ -227,6 +228,13 @@ def mim(farad):
     return round(side, 2)
 
 
+def mim_units(farad):
+    """Count and side of equal square units that add up to the value, each within the kit's largest plate."""
+    largest = MIM_CA_F_PER_UM2 * (MIM_MAX_UM + MIM_DW_UM) ** 2
+    count = math.ceil(farad / largest * (1 - 1e-9))
+    return count, mim(farad / count)
+
+
 def write_netlist(path, values, normalised, f0, predicted):
     j1, j2, j3 = normalised["j"]
     lines = [
@@ -236,26 +244,28 @@ def write_netlist(path, values, normalised, f0, predicted):
         f"* J1 = {j1:.4f}, J2 = {j2:.4f}, J3 = {j3:.4f}, rho2 = {normalised['rho2']:.4f}, rho_e = {normalised['rho_e']:.4f}",
         f"* off-chip: L1 = {values['coil1'] * 1e9:.2f} nH, L2 = {values['coil2'] * 1e9:.2f} nH, Ls = {values['ls'] * 1e9:.3f} nH (Q = 30)",
         f"* predicted worst S11 over the ripple band with the replica current at x0.8, x1 and x1.2: {predicted:.1f} dB",
+        f"* routing is drawn, and the sizing allowed {WIRE_F * 1e15:.0f} fF of it on each node",
         ".subckt lna_match rf_in res1 res2 g1 vss_rf",
     ]
+
+    # The first terminal is the top plate (met4). Bottom plates (met3) carry the larger
+    # parasitic, so they go to vss_rf, res1 or g1 and never to res2, where Cr2 is small.
     reasons = {
         "c01": ("rf_in", "res1", "J1 end reduction, less the series part of the rf_in pad"),
         "cr1": ("res1", "vss_rf", "resonator 1: 1/lambda - J1 - J2, less pad and wire"),
-        "c12": ("res1", "res2", "J2 coupling"),
+        "c12": ("res2", "res1", "J2 coupling"),
         "cr2": ("res2", "vss_rf", "resonator 2: 1/lambda - J2 - J3, less pad and wire"),
         "c23": ("res2", "g1", "J3 end reduction in series with Cgs of M1"),
     }
     for name, (top, bottom, reason) in reasons.items():
-        side = mim(values[name])
-        lines.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}   $ {values[name] * 1e15:.0f} fF, {reason}")
-    lines += [
-        "* wire estimates",
-        "Cw_rf_in rf_in vss_rf 8f",
-        "Cw_res1 res1 vss_rf 8f",
-        "Cw_res2 res2 vss_rf 8f",
-        "Cw_g1 g1 vss_rf 5f",
-        ".ends lna_match",
-    ]
+        count, side = mim_units(values[name])
+        if count == 1:
+            lines.append(f"X{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}   $ {values[name] * 1e15:.0f} fF, {reason}")
+            continue
+        lines.append(f"X{name}_1 {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}   $ {values[name] * 1e15:.0f} fF in {count} equal units, {reason}")
+        lines += [f"X{name}_{unit} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}   $ unit {unit} of {count}"
+                  for unit in range(2, count + 1)]
+    lines.append(".ends lna_match")
     path.write_text("\n".join(lines) + "\n")
 
 
