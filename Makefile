@@ -1,11 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match check-generated test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps check-generated test pytest signoff pending calibrate flow system clean
 
-all: rtl check-generated
+all: rtl layout check-generated
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # GENERATED SOURCES
 tables:
@@ -14,9 +15,17 @@ tables:
 match:
 	$(PYTHON) sizing/match.py
 
-# The committed tables, match and coils must equal what their generators give now.
-check-generated: tables match
-	git diff --exit-code -- sizing/tables circuit/lna_match.sp benches/fixtures/coils.inc
+dac:
+	$(PYTHON) sizing/dac_array.py
+
+steps:
+	$(PYTHON) benches/steps.py
+
+# The committed tables, match, coils, DAC array, input steps and test-mode
+# calibration must equal what their generators give now.
+check-generated: tables match dac steps calibrate
+	git diff --exit-code -- sizing/tables circuit/lna_match.sp benches/fixtures/coils.inc circuit/trim_dac.sp \
+		benches/fixtures/steps.sp benches/testmode_calibration.txt
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending

@@ -4,9 +4,20 @@ from pathlib import Path
 import rf
 from benches.figures import print_match
 
-folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-print_match(folder / "ac_match.txt")
+MU_BAND = (0.1e9, 10e9)
 
-# port 2 is the mix node, with the mixer fixture removed
-network = rf.two_port_from_wrdata(folder / "ac_forward.txt", folder / "ac_reverse.txt", port1="v(rf_in)", port2="v(mix)")
-print(f"mu_min = {rf.min_mu(network, 0.1e9, 10e9):.4f}")
+
+def min_mu(forward_path, reverse_path):
+    """Smallest mu over MU_BAND; port 2 is the mix node, with the mixer fixture removed."""
+    network = rf.two_port_from_wrdata(forward_path, reverse_path, port1="v(rf_in)", port2="v(mix)")
+    return rf.min_mu(network, *MU_BAND)
+
+
+def main(folder=None):
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    print_match(folder / "ac_match.txt")
+    print(f"mu_min = {min_mu(folder / 'ac_forward.txt', folder / 'ac_reverse.txt'):.4f}")
+
+
+if __name__ == "__main__":
+    main()

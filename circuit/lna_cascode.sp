@@ -2,9 +2,23 @@
 * INPUT PAIR
 * 480 fingers of 2 um put Cgs near 0.66 pF, the least that holds a 31 % match band against 150 fF pads
 * 4 mA (4.2 uA/um, gm/ID 15): fT 15 GHz and gm 64 mS from sizing/tables/nfet_01v8_l0.15.txt
-XM1 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=960 nf=480 ad=139 as=140 pd=140 ps=145
+* drawn as 12 rows of 40 with the drains inside; junctions as drawn, perimeters with the gate edges
+XM1_1 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_2 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_3 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_4 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_5 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_6 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_7 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_8 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_9 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_10 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_11 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+XM1_12 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 * a quarter of M1 keeps out1 and the cascode node small, with 0.15 V of Vds margin on M1 at ss_cold
-XM2 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=80 ad=23 as=24 pd=23 ps=28
+* two rows of 40 over M1, with the cascode node on the inner columns
+XM2_1 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=12.18 as=11.6 pd=96.18 ps=91.6
+XM2_2 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=12.18 as=11.6 pd=96.18 ps=91.6
 
 * LOAD
 * 170 ohm lifts pad to out1 so stage 2 adds little noise; drops 0.63 V at 3.7 mA, leaving M2 0.3 V at ss_hot
@@ -19,15 +33,12 @@ XRB vb1 g1 vss_rf sky130_fd_pr__res_high_po w=0.35 l=21
 XCcas1 vcas vss_rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCcas2 vcas vss_rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 10 pF on vdd, damped by 8 ohm: undamped, it rings with the vdd and vss_rf bond wires at 1.6 GHz and takes mu under 1
+* six 28.95 um units in place of four 35.5 um plates, because the kit's plate is 30 um at most (-0.04 %)
 XRdd vdd dd_mid sky130_fd_pr__res_generic_po w=20 l=3.3
-XCdd1 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCdd2 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCdd3 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-XCdd4 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
-
-* WIRE ESTIMATES
-Cw_d1 d1 vss_rf 15f
-Cw_out1 out1 vss_rf 10f
-Cw_src src vss_rf 15f
-Cw_vb1 vb1 vss_rf 3f
+XCdd1 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd2 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd3 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd4 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd5 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd6 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
 .ends lna_cascode

@@ -30,7 +30,7 @@ C3_SHARE = 0.85                  # C23 in series with Cgs keeps 85 % of the gate
 
 # INPUT STAGE LOAD
 COIL_SRC_NH = 0.9                # off-chip degeneration Ls, Q = 30; below 1 nH the gate sits nearer its noise optimum
-REPLICA_A = 180e-6               # M_A current at the trimmed centre (M1 = 30 x M_A)
+REPLICA_A = 200e-6               # M_A current at the trimmed centre (M1 = 30 x M_A), code 17 at tt
 CASCODE_GATE_V = 1.29            # vcas from the bias block at tt
 LOAD_SPREAD = (0.8, 1.0, 1.2)    # replica current scales; wT*Ls after trim follows R_S only
 
@@ -40,9 +40,10 @@ WIRE_F = 8e-15                   # estimated wiring on each match node
 BOND_H = 0.5e-9
 TRIM_RANGE = 0.3                 # refinement moves each capacitor by at most this share
 
-# MIM cap_mim_m3_1: C = CA*(w + DW)*(l + DW)
+# MIM cap_mim_m3_1 at typical: C = CA*(w + DW)*(l + DW) + CP*2*(w + l + 2*DW)
 MIM_CA_F_PER_UM2 = 2.0e-15
-MIM_DW_UM = 0.15
+MIM_CP_F_PER_UM = 0.19e-15
+MIM_DW_UM = -0.025
 MIM_MAX_UM = 30.0                # lmax and wmax of the kit's device generator in Magic
 
 
@@ -223,14 +224,21 @@ def refine(values, loads):
     return scaled(best.x)
 
 
+def mim_farad(side):
+    effective = side + MIM_DW_UM
+    return MIM_CA_F_PER_UM2 * effective ** 2 + 4 * MIM_CP_F_PER_UM * effective
+
+
 def mim(farad):
-    side = math.sqrt(farad / MIM_CA_F_PER_UM2 * 1e-12 * 1e12) - MIM_DW_UM
-    return round(side, 2)
+    """Side of a square MIM of the given value, the area and perimeter terms both counted."""
+    a, b = MIM_CA_F_PER_UM2, 4 * MIM_CP_F_PER_UM
+    effective = (-b + math.sqrt(b * b + 4 * a * farad)) / (2 * a)
+    return round(effective - MIM_DW_UM, 2)
 
 
 def mim_units(farad):
     """Count and side of equal square units that add up to the value, each within the kit's largest plate."""
-    largest = MIM_CA_F_PER_UM2 * (MIM_MAX_UM + MIM_DW_UM) ** 2
+    largest = mim_farad(MIM_MAX_UM)
     count = math.ceil(farad / largest * (1 - 1e-9))
     return count, mim(farad / count)
 

@@ -18,15 +18,17 @@ def test_chebyshev_prototype_values():
 
 
 def test_mim_side_for_a_capacitance():
-    assert match.mim(1e-12) == pytest.approx(22.21, abs=0.01)
-    assert match.mim(4e-12) == pytest.approx(44.57, abs=0.01)
+    # 2 fF/um2 and 0.19 fF/um of perimeter on a plate 0.025 um smaller than drawn
+    assert match.mim(1e-12) == pytest.approx(22.20, abs=0.01)
+    assert match.mim(4e-12) == pytest.approx(44.56, abs=0.01)
+    assert match.mim_farad(match.mim(80e-15)) == pytest.approx(80e-15, rel=5e-3)
 
 
 def test_large_capacitor_is_split_into_equal_units():
     count, side = match.mim_units(7.6e-12)
     assert count == 5
     assert side <= match.MIM_MAX_UM
-    assert count * match.MIM_CA_F_PER_UM2 * (side + match.MIM_DW_UM) ** 2 == pytest.approx(7.6e-12, rel=2e-3)
+    assert count * match.mim_farad(side) == pytest.approx(7.6e-12, rel=2e-3)
     assert match.mim_units(1e-12) == (1, match.mim(1e-12))
 
 
@@ -35,7 +37,7 @@ def committed_values():
     values = {}
     # a plate beyond the kit's limit is written as units c23_1, c23_2, ...
     for name, side in re.findall(r"(?m)^X(c[a-z0-9]+?)(?:_\d+)? \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=", text):
-        values[name] = values.get(name, 0.0) + match.MIM_CA_F_PER_UM2 * (float(side) + match.MIM_DW_UM) ** 2
+        values[name] = values.get(name, 0.0) + match.mim_farad(float(side))
     coils = dict(re.findall(r"(\w+)=(\S+)", (ROOT / "benches/fixtures/coils.inc").read_text().split("\n")[1]))
     values.update(coil1=float(coils["coil1"]), coil2=float(coils["coil2"]), ls=float(coils["coil_src"]))
     if set(values) != {"c01", "cr1", "c12", "cr2", "c23", "coil1", "coil2", "ls"}:
