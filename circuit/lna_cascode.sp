@@ -1,24 +1,25 @@
 .subckt lna_cascode g1 src out1 vb1 vcas vdd vss_rf
 * INPUT PAIR
-* 480 fingers of 2 um put Cgs near 0.66 pF, the least that holds a 31 % match band against 150 fF pads
+* 960 um of gate puts Cgs near 0.66 pF, the least that holds a 31 % match band against 150 fF pads
 * 4 mA (4.2 uA/um, gm/ID 15): fT 15 GHz and gm 64 mS from sizing/tables/nfet_01v8_l0.15.txt
-* drawn as 12 rows of 40 with the drains inside; junctions as drawn, perimeters with the gate edges
-XM1_1 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_2 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_3 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_4 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_5 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_6 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_7 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_8 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_9 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_10 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_11 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
-XM1_12 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+* 12 rows of 20 fingers of 4 um with the drains inside; junctions as drawn, perimeters with the gate edges
+* 4 um fingers halve the instances that extraction gives the transient benches
+XM1_1 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_2 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_3 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_4 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_5 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_6 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_7 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_8 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_9 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_10 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_11 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM1_12 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 * a quarter of M1 keeps out1 and the cascode node small, with 0.15 V of Vds margin on M1 at ss_cold
-* two rows of 40 over M1, with the cascode node on the inner columns
-XM2_1 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=12.18 as=11.6 pd=96.18 ps=91.6
-XM2_2 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=40 ad=12.18 as=11.6 pd=96.18 ps=91.6
+* two rows of 20 fingers of 4 um over M1, with the cascode node on the inner columns
+XM2_1 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=12.76 as=11.6 pd=94.38 ps=85.8
+XM2_2 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=12.76 as=11.6 pd=94.38 ps=85.8
 
 * LOAD
 * 170 ohm lifts pad to out1 so stage 2 adds little noise; drops 0.63 V at 3.7 mA, leaving M2 0.3 V at ss_hot

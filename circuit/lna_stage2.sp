@@ -6,16 +6,16 @@ XCc1 out1 g3 sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
 XCc2 out1 g3 sky130_fd_pr__cap_mim_m3_1 w=21.865 l=21.865
 
 * DRIVER
-* 80 fingers at 4 mA: gm 40 mS, Cgs near 0.12 pF on out1; one row, junctions as drawn
-XM3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=80 ad=26.4 as=27.0 pd=26.4 ps=31.0
+* 160 um at 4 mA: gm 40 mS, Cgs near 0.12 pF on out1; one row of 4 um fingers, junctions as drawn
+XM3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 * 12 ohm of degeneration: enough for linearity now that the shunt load holds the mix swing down
 XRs3 s3 vss sky130_fd_pr__res_generic_po w=20 l=5.2
 * 200 units of the vbp reference (20 uA each) give 4 mA; lvt keeps vbp and M4 clear of the rail at -40 C and 1.62 V
-* Drawn as four rows of 50 fingers, one instance a row
-XM4a d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
-XM4b d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
-XM4c d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
-XM4d d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=50 ad=16.5 as=17.1 pd=16.5 ps=21.1
+* Drawn as four rows of 25 fingers of 4 um, one instance a row; each row ends in a d3 column
+XM4a d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4b d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4c d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4d d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
 * Rf sets the M3 gate at its drain's DC and loads the output little
 XRf d3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=5
 

@@ -24,16 +24,17 @@ NODES = {
 
 # FINGER ARRAY
 # Rows are stacked so that the top gate bar of one row is the bottom bar of the next.
-ROW_PITCH = 2.77                 # 2 um finger, then 0.77 to the next diffusion
+ROW_GAP = 0.77                   # diffusion to the next row's diffusion
 STACK_GAP = 2.03                 # M1's top diffusion to M2's bottom diffusion
-LOW_TRACK = (0.05, 0.61)         # met2 over the even columns (src, out1), from the diffusion's lower edge
-HIGH_TRACK = (1.39, 1.95)        # met2 over the odd columns (d1)
+TRACK_INSET = 0.05               # met2 tracks inside the diffusion's lower (src, out1) and upper (d1) edges
+TRACK_WIDTH = 0.56
 TAP_GAP = 0.39                   # diffusion to the body tap stripe
 TAP_WIDTH = 0.41
 SPINE = 1.0                      # met1 spine joining the gate straps at one end of the rows
 SPINE_GAP = 1.3                  # diffusion edge to spine
 COLUMN_METAL = 0.75              # mcon zone of a short source or drain column
 D1_STRIPE = 0.6                  # met3 of the cascode node, kept narrow: its resistance does not matter
+D1_STRIPES = 1                   # across rows of 9 um; a second stripe adds 5 fF to d1
 D1_CLEAR = 1.0                   # d1 stripe to the src and out1 plates
 PLATE_OVER = 0.3                 # src and out1 plates past the diffusion ends
 BUS = 2.6                        # src bus below the array
@@ -111,6 +112,8 @@ def short_row(cell, w, l, fingers, x, y):
             zone = Box(middle - 0.085, row.diff.y0, middle + 0.085, row.diff.y0 + COLUMN_METAL)
         else:
             zone = Box(middle - 0.085, row.diff.y1 - COLUMN_METAL, middle + 0.085, row.diff.y1)
+        # A 4 um column's licons start 0.13 in from the diffusion edge, so li1 is drawn under the mcons.
+        rect(cell, "li1", zone)
         cut_array(cell, CUTS[("li1", "met1")], zone)
         columns.append(rect(cell, "met1", Box(column.x0, zone.y0 - 0.06, column.x1, zone.y1 + 0.06)))
     return replace(row, columns=columns)
@@ -120,8 +123,10 @@ def tracks(cell, row, y0, even_net):
     """Met2 tracks over a row: the even columns low, the odd ones high, one via1 each."""
     boxes = {}
     x0, x1 = row.columns[0].x0, row.columns[-1].x1
-    for name, (low, high), columns in ((even_net, LOW_TRACK, row.columns[0::2]), ("d1", HIGH_TRACK, row.columns[1::2])):
-        box = rect(cell, "met2", Box(x0, y0 + low, x1, y0 + high))
+    low = y0 + TRACK_INSET
+    high = y0 + row.w - TRACK_INSET - TRACK_WIDTH
+    for name, bottom, columns in ((even_net, low, row.columns[0::2]), ("d1", high, row.columns[1::2])):
+        box = rect(cell, "met2", Box(x0, bottom, x1, bottom + TRACK_WIDTH))
         for column in columns:
             via1(cell, (column.x0 + column.x1) / 2, (box.y0 + box.y1) / 2)
         boxes[name] = box
@@ -146,11 +151,11 @@ def draw(lib):
         raise ValueError("M1 and M2 rows are drawn the same length")
     m1_rows, m2_rows = [], []
     for index in range(len(groups["xm1"])):
-        y = y0 + index * ROW_PITCH
+        y = y0 + index * (w1 + ROW_GAP)
         m1_rows.append((y, short_row(cell, w1, l1, fingers1, x0, y)))
     m2_y0 = m1_rows[-1][0] + w1 + STACK_GAP
     for index in range(len(groups["xm2"])):
-        y = m2_y0 + index * ROW_PITCH
+        y = m2_y0 + index * (w2 + ROW_GAP)
         m2_rows.append((y, short_row(cell, w2, l2, fingers2, x0, y)))
     check_junctions(groups["xm1"], m1_rows[0][1], drain_even=False)
     check_junctions(groups["xm2"], m2_rows[0][1], drain_even=True)
@@ -178,8 +183,8 @@ def draw(lib):
         rect(cell, "met1", Box(strap.x1 - 0.2, strap.y0, vcas_spine.x1, strap.y1))
 
     # MET3 OVER THE ARRAY
-    # d1 takes three narrow stripes; src below and out1 above share the plates between them.
-    centres = [diff.x0 + diff.width * k / 6 for k in (1, 3, 5)]
+    # d1 takes narrow stripes; src below and out1 above share the plates between them.
+    centres = [diff.x0 + diff.width * (2 * k + 1) / (2 * D1_STRIPES) for k in range(D1_STRIPES)]
     d1_stripes = [Box(c - D1_STRIPE / 2, m1_tracks[0]["d1"].y0 - 0.1, c + D1_STRIPE / 2, m2_tracks[-1]["d1"].y1 + 0.1)
                   for c in centres]
     edges = [diff.x0 - PLATE_OVER]
@@ -263,21 +268,20 @@ def draw(lib):
     if len(dd_units) != 6 or len(cas_units) != 2:
         raise ValueError("the MIM floor plan holds six Cdd units and two Ccas units")
 
-    # bottom row: Cdd 1 to 4; top row: both Ccas units, then Cdd 5 and 6
-    row_y = rl_y
-    bottom_row, x = [], c0
-    for w, l in dd_units[:4]:
-        bottom_row.append(mim(cell, x, row_y, w, l))
-        x += w + UNIT_GAP
-    top_y = row_y + max(l for _, l in dd_units[:4]) + UNIT_GAP
-    top_row, x = [], c0
-    for w, l in cas_units + dd_units[4:]:
-        top_row.append(mim(cell, x, top_y, w, l))
-        x += w + UNIT_GAP
-    plates = bottom_row + top_row
+    # Three rows from the bottom edge, because the array sets the height: Cdd 1 to 3, Cdd 4 to 6, then
+    # both Ccas units level with the M2 rows.
+    rows, y = [], SHEET_EDGE
+    for units in (dd_units[:3], dd_units[3:], cas_units):
+        row, x = [], c0
+        for w, l in units:
+            row.append(mim(cell, x, y, w, l))
+            x += w + UNIT_GAP
+        rows.append(row)
+        y += max(l for _, l in units) + UNIT_GAP
+    plates = [plate for row in rows for plate in row]
     sheet = rect(cell, "met3", Box(sheet_x0, 0, max(p.bottom.x1 for p in plates) + 0.5,
                                    max(p.bottom.y1 for p in plates) + 0.5))
-    cas, dd_top = top_row[:2], top_row[2:]
+    dd_low, dd_high, cas = rows
 
     def bridge(a, b):
         """Met4 link between two top plates across the gap between them, side by side or one above the other."""
@@ -290,17 +294,18 @@ def draw(lib):
         x = (max(a.x0, b.x0) + min(a.x1, b.x1)) / 2
         return rect(cell, "met4", Box(x - BRIDGE / 2, lower.y1 - BRIDGE, x + BRIDGE / 2, upper.y0 + BRIDGE))
 
-    for before, after in zip(bottom_row, bottom_row[1:]):
-        bridge(before, after)
-    bridge(dd_top[0], dd_top[1])
-    bridge(cas[0], cas[1])
-    for upper in dd_top:
-        below = max(bottom_row, key=lambda p: min(p.capm.x1, upper.capm.x1) - max(p.capm.x0, upper.capm.x0))
+    for row in rows:
+        for before, after in zip(row, row[1:]):
+            bridge(before, after)
+    for below, upper in zip(dd_low, dd_high):
         bridge(below, upper)
 
     # DD_MID AND VCAS ROUTES ON MET4
-    first = bottom_row[0].capm
     route_y = (dd_stack.y0 + dd_stack.y1) / 2
+    entry = [p.capm for p in (dd_low[0], dd_high[0]) if p.capm.y0 + 1 + ROUTE / 2 < route_y < p.capm.y1 - 1 - ROUTE / 2]
+    if not entry:
+        raise ValueError("the dd_mid route misses Cdd")
+    first = entry[0]
     rect(cell, "met4", Box(dd_stack.x0, route_y - ROUTE / 2, first.x0 + BRIDGE, route_y + ROUTE / 2))
     vcas_stack = via_stack(cell, Box(vcas_spine.x0, vcas_spine.y0 + 1.5, vcas_spine.x1, vcas_spine.y0 + 1.5 + ROUTE),
                            "met1", "met4")

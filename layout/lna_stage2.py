@@ -7,8 +7,8 @@ from trim_replica import poly_resistor
 NAME = "lna_stage2"
 
 # DEVICES
-M3 = ("nfet_01v8", 2.0, 0.15, 80)            # one row
-M4 = ("pfet_01v8_lvt", 2.0, 0.5, 50, 4)      # four rows
+M3 = ("nfet_01v8", 4.0, 0.15, 40)            # one row
+M4 = ("pfet_01v8_lvt", 4.0, 0.5, 25, 4)      # four rows
 RS3 = (20.0, 5.2)
 RSH = (20.0, 30.0)
 CC = (21.865, 2)                             # unit side, units
@@ -20,9 +20,10 @@ CO = (28.95, 3, 2)                           # unit side, columns, rows
 BAND = (-0.75, -0.34)                        # body tap under the row, li1 only
 NEAR = (-1.9, -1.1)                          # source track for M4, drain track for M3
 FAR = (-3.0, -2.2)
-ROW_PITCH = 6.2
-M4_BASE = 7.6                                # room for Rf between M3's gate strap and M4's tracks
-TRACK_START = -1.0
+ROW_PITCH = 8.2
+M4_BASE = 9.6                                # room for Rf between M3's gate strap and M4's tracks
+ROW_X = 19.75                                # rows end near the d3 spine, to keep the d3 tracks short
+TRACK_START = ROW_X - 1.0
 STUB = 0.6                                   # tap stubs beyond the diffusion ends
 PAD = 0.5
 
@@ -97,10 +98,12 @@ def drop(cell, column, y, span):
     via1(cell, x, y + (span[0] + span[1]) / 2)
 
 
-def tap_band(cell, row, kind, y):
-    band = Box(row.diff.x0 - 1.0, y + BAND[0], row.diff.x1 + 1.0, y + BAND[1])
+def tap_band(cell, row, kind, y, x0=None, x1=None):
+    x0 = row.diff.x0 if x0 is None else min(x0, row.diff.x0)
+    x1 = row.diff.x1 if x1 is None else max(x1, row.diff.x1)
+    band = Box(x0 - 1.0, y + BAND[0], x1 + 1.0, y + BAND[1])
     body_tap(cell, kind, band, "li1")
-    stubs = [row.diff.x0 - STUB, row.diff.x1 + STUB]
+    stubs = [x0 - STUB, x1 + STUB]
     for x in stubs:
         cut_array(cell, CUTS[("li1", "met1")], Box(x - 0.13, band.y0, x + 0.13, band.y1).grown(0, -0.06))
     return band, stubs
@@ -111,7 +114,7 @@ def draw(lib):
 
     # M3, ONE ROW, SOURCES ON THE EVEN COLUMNS
     device, w, l, fingers = M3
-    m3 = finger_row(cell, device, w, l, fingers, 0.0, 0.0, gate="top")
+    m3 = finger_row(cell, device, w, l, fingers, ROW_X, 0.0, gate="top")
     d3_m3 = track(cell, 0.0, NEAR, D3_SPINE + SPINE)
     s3 = track(cell, 0.0, FAR, m3.diff.x1 + 1.0)
     for column in m3.sources:
@@ -119,11 +122,12 @@ def draw(lib):
     for column in m3.drains:
         drop(cell, column, 0.0, NEAR)
     spine_contact(cell, D3_SPINE, d3_m3.y0, d3_m3.y1)
-    _, m3_stubs = tap_band(cell, m3, "p", 0.0)
 
     # RS3 UNDER M3, S3 ABOVE AND VSS BELOW
+    # RS3 is wider than M3, so the tap band and its vss stubs reach beyond RS3.
     rs3_w, rs3_l = RS3
     rs3_x = (m3.diff.x0 + m3.diff.x1 - rs3_w) / 2
+    _, m3_stubs = tap_band(cell, m3, "p", 0.0, rs3_x, rs3_x + rs3_w)
     rs3_top = s3.y0 - 1.3
     bottom_head, top_head = poly_resistor(cell, rs3_x, rs3_top - rs3_l, rs3_w, rs3_l, horizontal=False)
     rect(cell, "met1", Box(top_head.x0, top_head.y0, top_head.x1, s3.y1))
@@ -142,7 +146,7 @@ def draw(lib):
     m4_rows = []
     for index in range(count):
         y = M4_BASE + index * ROW_PITCH
-        row = finger_row(cell, device, w, l, fingers, 0.0, y, gate="top")
+        row = finger_row(cell, device, w, l, fingers, ROW_X, y, gate="top")
         vdd_track = track(cell, y, NEAR, VDD_SPINE + SPINE)
         d3_track = track(cell, y, FAR, D3_SPINE + SPINE)
         for column in row.sources:
@@ -166,7 +170,7 @@ def draw(lib):
 
     # RF BETWEEN M3'S GATE STRAP AND M4'S LOWEST TRACK
     gate = m3.straps["top"]
-    rf_y = 3.6
+    rf_y = gate.y1 + 1.085
     to_g3, to_d3 = res_high_po(cell, 28.0, rf_y)
     rect(cell, "met1", Box(to_g3.x0 + 0.5, gate.y0, to_g3.x0 + 1.5, to_g3.y1))
     pad = rect(cell, "met1", Box(to_d3.x1 - 0.8, rf_y - PAD / 2, to_d3.x1 - 0.3, rf_y + PAD / 2))
@@ -209,7 +213,8 @@ def draw(lib):
     cbp_bottom = csh_plate.y1 + 1.4 + MIM_M3_ENCLOSURE
     cbp_plate, cbp_sheet = mim_array(cell, RIGHT, cbp_bottom, side, units, 1)
     spine_top = top_row.straps["top"].y1 + 0.6
-    vdd = rect(cell, "met3", Box(VDD_SPINE, vdd_bottom, VDD_SPINE + SPINE, cbp_plate.y1))
+    vdd_top = max(cbp_plate.y1, top_row.diff.y0 + NEAR[1])
+    vdd = rect(cell, "met3", Box(VDD_SPINE, vdd_bottom, VDD_SPINE + SPINE, vdd_top))
     vbp = rect(cell, "met3", Box(VBP_SPINE, m4_rows[0].straps["top"].y0 - 0.2, VBP_SPINE + SPINE, spine_top))
     middle = (cbp_sheet.y0 + cbp_sheet.y1) / 2
     spine_contact(cell, VBP_SPINE, middle - 1.0, middle + 1.0, "met3", "met4")

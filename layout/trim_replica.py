@@ -161,9 +161,9 @@ def poly_resistor(cell, x, y, w, l, horizontal=True):
 
 
 # REPLICA FLOORPLAN
-W = 2.0                          # finger width of M_A and M_B
+W = 4.0                          # finger width of M_A, M_B and the dummies
 L = 0.15
-STRIPS = [("b", 128), ("a", 16), ("b", 128)]    # M_B halves either side of M_A, fingers without dummies
+STRIPS = [("b", 64), ("a", 8), ("b", 64)]    # M_B halves either side of M_A, fingers without dummies
 TRACK = 0.4                      # met2 buses under the row
 TRACK_PITCH = 0.7
 TRACKS = ["s", "ib", "ia", "vss"]
@@ -256,6 +256,11 @@ def draw(lib):
     body_top = band.y0 - 0.6
     start = taps[0] - 1.6 + RES_CONTACT_GAP + LICON
     to_s, to_vss = poly_resistor(cell, start, body_top - w, w, l)
+
+    # R_S is longer than the row, so the vss track runs on to its far head.
+    vss = tracks["vss"]
+    if to_vss.x1 > vss.x1:
+        rect(cell, "met2", Box(vss.x1 - 0.2, vss.y0, to_vss.x1 + 0.2, vss.y1))
     for head, track in ((to_s, "s"), (to_vss, "vss")):
         x = (head.x0 + head.x1) / 2
         rect(cell, "met1", Box(head.x0, head.y0, head.x1, tracks[track].y1))
