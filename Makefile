@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps check-generated test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps check-generated check-calibration test pytest signoff pending calibrate flow system clean
 
 all: rtl layout check-generated
 
@@ -21,14 +21,29 @@ dac:
 steps:
 	$(PYTHON) benches/steps.py
 
-# The committed tables, match, coils, DAC array, input steps and test-mode
-# calibration must equal what their generators give now.
-check-generated: tables match dac steps calibrate
+# The committed tables, match, coils, DAC array and input steps must equal what
+# their generators give now.
+check-generated: tables match dac steps
 	git diff --exit-code -- sizing/tables circuit/lna_match.sp benches/fixtures/coils.inc circuit/trim_dac.sp \
-		benches/fixtures/steps.sp benches/testmode_calibration.txt
+		benches/fixtures/steps.sp
+
+# The test-mode calibration is made again from one testmode run at tt into
+# build/, so that a sign-off run beside it never reads a half-written table.
+check-calibration: layout
+	$(PYTHON) benches/calibrate_testmode.py --out build/calibration/testmode_calibration.txt
+	diff benches/testmode_calibration.txt build/calibration/testmode_calibration.txt
 
 # TESTS AND SIGN-OFF
-test: all pytest signoff pending
+# The calibration run goes beside the tests and the sign-off, because it takes
+# as long as one testmode run.
+test: all
+	@mkdir -p build
+	@$(MAKE) --no-print-directory check-calibration > build/check-calibration.log 2>&1 & calibration=$$!; \
+	$(MAKE) --no-print-directory pytest signoff; status=$$?; \
+	wait $$calibration; calibrated=$$?; \
+	echo "== make check-calibration"; cat build/check-calibration.log; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$status -eq 0 ] && [ $$calibrated -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest tests -q

@@ -11,7 +11,7 @@ from pathlib import Path
 import rf
 
 FREQUENCY = 2.45e9
-WINDOWS = ((8.00e-6, 8.05e-6), (8.45e-6, 8.50e-6))  # after the bias has settled from the RF step at 7.6 us
+WINDOWS = ((7.60e-6, 7.65e-6), (7.85e-6, 7.90e-6))  # after the bias has settled from the RF step at 7.3 us
 START_S = 2.0e-6
 DISABLE_S = 100e-9  # the disabled comparator pulls cmp low within this of trim_done
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted|timestep too small")

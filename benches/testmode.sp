@@ -5,8 +5,8 @@
 Bport1 port1 0 V = pwl(time, 0, 0, 100e-9, 0, 101e-9, 0.02, 1, 0.02) * sin(1.5393804e10 * time)
 Rport1 port1 rf_in 50
 
-* readings of a few microvolts need a tight tolerance
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+* the followers move by tenths of a millivolt ahead of the amplifiers
+.options reltol=1e-4 vntol=1e-7
 
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ set numdgt=12
 .include benches/trim_search.inc
 alter @vtest_en[dc] = $trim_supply
 
-tran 2p 400n 0 10p
-wrdata testmode.txt v(rf_in) v(mix) v(det) v(det_in) v(det_ref)
+tran 2p 1.42u 0 20p
+wrdata testmode.txt v(rf_in) v(mix) v(det) v(det_in) v(det_ref) v(xdut.xdetector.mix_f) v(xdut.xdetector.in_f) v(xmixer.if_p)
 .endc
 .end

@@ -7,31 +7,57 @@ import numpy as np
 import rf
 
 FREQUENCY = 2.45e9
-OFF_WINDOW = (80e-9, 100e-9)
-ON_WINDOW = (370e-9, 400e-9)
-METER_RESOLUTION_V = 1e-5       # 4.5-digit meter on its 200 mV range, reading det - det_ref
+STEP_S = 100e-9                                  # CW source switched on
+OFF_WINDOW = (50e-9, 100e-9)
+ON_WINDOWS = ((1.10e-6, 1.20e-6), (1.32e-6, 1.42e-6))
+SETTLED_TAUS = 5                                 # the first on window opens this many time constants after the step
+METER_RESOLUTION_V = 1e-4                        # the tester's DC meter, reading det - det_ref
+SMOOTHING_S = 10e-9                              # many RF periods, short beside the detector's time constant
 CALIBRATION = Path("benches/testmode_calibration.txt")
 
 
 def reading(time, volts, window):
-    """Mean over a window, as the DC meter reads it."""
+    """Time average over a window, as the DC meter reads it."""
     inside = (time >= window[0]) & (time <= window[1])
     if inside.sum() < 20:
         raise SystemExit(f"too few points in the window {window}")
-    return float(volts[inside].mean())
+    return float(np.trapezoid(volts[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def metered(value, resolution=METER_RESOLUTION_V):
     return resolution * round(value / resolution)
 
 
-def change(time, vectors, name, exact):
+def change(time, vectors, name, window, exact):
     """Change of the pin's reading against det_ref from source off to source on."""
     values = []
-    for window in (OFF_WINDOW, ON_WINDOW):
-        value = reading(time, vectors[f"v({name})"], window) - reading(time, vectors["v(det_ref)"], window)
+    for span in (OFF_WINDOW, window):
+        value = reading(time, vectors[f"v({name})"], span) - reading(time, vectors["v(det_ref)"], span)
         values.append(value if exact else metered(value))
     return values[1] - values[0]
+
+
+def time_constant(time, volts, step, final_window):
+    """First-order time constant of a step: when the smoothed change first reaches 1 - 1/e of its final value."""
+    base = reading(time, volts, (step - (OFF_WINDOW[1] - OFF_WINDOW[0]), step))
+    final = reading(time, volts, final_window) - base
+    if final == 0:
+        raise SystemExit("the reading does not change at the step")
+    for start in np.arange(step - SMOOTHING_S / 2, final_window[0], SMOOTHING_S / 10):
+        if (reading(time, volts, (start, start + SMOOTHING_S)) - base) / final >= 1 - math.exp(-1):
+            return start + SMOOTHING_S / 2 - step
+    raise SystemExit("the reading never reached 63 % of its final change before the last window")
+
+
+def overshoot(time, volts, step, final_window):
+    """Largest excursion of the smoothed change past its final value, as a share of that value."""
+    base = reading(time, volts, (step - (OFF_WINDOW[1] - OFF_WINDOW[0]), step))
+    final = reading(time, volts, final_window) - base
+    if final == 0:
+        raise SystemExit("the reading does not change at the step")
+    peak = max((reading(time, volts, (start, start + SMOOTHING_S)) - base) / final
+               for start in np.arange(step, final_window[0], SMOOTHING_S))
+    return max(peak - 1.0, 0.0)
 
 
 def ratio_db(det_change, det_in_change):
@@ -58,21 +84,35 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     time, vectors = rf.read_wrdata(folder / "testmode.txt", required=("v(rf_in)", "v(mix)", "v(det)", "v(det_in)", "v(det_ref)"))
 
-    det_change = change(time, vectors, "det", True)
-    det_in_change = change(time, vectors, "det_in", True)
-    exact = ratio_db(det_change, det_in_change)
-    print(f"det_change_mv = {1e3 * det_change:.4f}")
-    print(f"det_in_change_mv = {1e3 * det_in_change:.4f}")
+    # SETTLING
+    differences = {name: vectors[f"v({name})"] - vectors["v(det_ref)"] for name in ("det", "det_in")}
+    tau = max(time_constant(time, volts, STEP_S, ON_WINDOWS[1]) for volts in differences.values())
+    print(f"tau_ns = {1e9 * tau:.1f}")
+    print(f"settled_taus = {(ON_WINDOWS[0][0] - STEP_S) / tau:.2f}")
+    peak = max(overshoot(time, volts, STEP_S, ON_WINDOWS[1]) for volts in differences.values())
+    print(f"overshoot_pct = {100 * peak:.2f}")
+    print(f"window_gap_taus = {(ON_WINDOWS[1][0] - ON_WINDOWS[0][0]) / tau:.2f}")
 
-    pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *ON_WINDOW)
-    mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *ON_WINDOW)
+    # READINGS, EXACT AND AS METERED
+    exact = [ratio_db(change(time, vectors, "det", window, True), change(time, vectors, "det_in", window, True))
+             for window in ON_WINDOWS]
+    metered_changes = [(change(time, vectors, "det", window, False), change(time, vectors, "det_in", window, False))
+                       for window in ON_WINDOWS]
+    print(f"det_change_mv = {1e3 * metered_changes[0][0]:.1f}")
+    print(f"det_in_change_mv = {1e3 * metered_changes[0][1]:.1f}")
+    print(f"min_change_mv = {1e3 * min(metered_changes[0]):.1f}")
+    print(f"ratio_db = {exact[0]:.4f}")
+    print(f"ratio_drift_db = {abs(exact[1] - exact[0]):.4f}")
+
+    pad = rf.fundamental_amplitude(time, vectors["v(rf_in)"], FREQUENCY, *ON_WINDOWS[0])
+    mix = rf.fundamental_amplitude(time, vectors["v(mix)"], FREQUENCY, *ON_WINDOWS[0])
     gain_db = 20 * math.log10(mix / pad)
     print(f"pad_mix_gain_db = {gain_db:.3f}")
-    print(f"ratio_db = {exact:.4f}")
 
+    # GAIN FROM THE CALIBRATION
     table = load_calibration()
-    read = ratio_db(change(time, vectors, "det", False), change(time, vectors, "det_in", False))
-    print(f"gain_error_ideal_db = {abs(estimate_db(exact, table) - gain_db):.3f}")
+    read = ratio_db(*metered_changes[0])
+    print(f"gain_error_ideal_db = {abs(estimate_db(exact[0], table) - gain_db):.3f}")
     print(f"gain_error_db = {abs(estimate_db(read, table) - gain_db):.3f}")
 
 

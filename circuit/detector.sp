@@ -1,17 +1,19 @@
-.subckt detector rf_in mix va test_en det det_in det_ref vdd vss
+.subckt detector rf_in mix va vbn test_en det det_in det_ref vdd vss
 * ENABLE
 XMinv_p test_en_b test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMinv_n test_en_b test_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * FOLLOWER GATE BIAS
-* 0.55 of vdd through a switched divider, so every follower is off with test_en low
-XMbias_sw bias_top test_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRbias_top bias_top vfb vss sky130_fd_pr__res_high_po w=0.35 l=62
-XRbias_bot vfb vss vss sky130_fd_pr__res_high_po w=0.35 l=77
+* 0.84 of vdd through a switched divider, so every follower is off with test_en low
+* and the amplifier outputs rest near mid-supply, with room for the offsets.
+* The RF gates pump their bias nodes up by a fraction of a millivolt; a 4 kohm
+* source keeps vfb, and so the idle follower, from following them.
+XMbias_sw bias_top test_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XRbias_top bias_top vfb vss sky130_fd_pr__res_high_po w=1.41 l=5
+XRbias_bot vfb vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 XCfb vfb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * SINK BIAS FROM THE TRIMMED REPLICA
-* a 0.42 um sink against M_A's 8 um carries about 2.4 uA, so each follower works in weak inversion
 XMsink_on va test_en vsink vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMsink_off vsink test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -20,37 +22,171 @@ XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 28 fF from rf_in, under the 30 fF allowed on the pad
 XCin rf_in g_in sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
 XRin vfb g_in vss sky130_fd_pr__res_high_po w=0.35 l=64
-XMf_in vdd g_in det_in vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XMs_in det_in vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XChold_in det_in vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMoff_in det_in test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMf_in vdd g_in in_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 ; small, because its gate capacitance divides the 28 fF coupling
+XMs_in in_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0 ; 34 um2 sink of 2.5 uA, so the follower stays in weak inversion
+XChold_in in_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * MIX FOLLOWER
-* MIM-only divider of about 0.06 brings the mix swing down to the pad follower's at 21 dB of gain
+* MIM-only divider of about 0.09 brings the mix swing near the pad follower's at 17.5 dB of gain
 XCtop mix g_mix sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
-XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
 XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=64
-XMf_mix vdd g_mix det vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XMs_mix det vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XChold_mix det vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMoff_mix det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMf_mix vdd g_mix mix_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMs_mix mix_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XChold_mix mix_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * IDLE FOLLOWER
-XCidle g_idle vss sky130_fd_pr__cap_mim_m3_1 w=16.58 l=16.58
+XCidle g_idle vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XRidle vfb g_idle vss sky130_fd_pr__res_high_po w=0.35 l=64
-XMf_ref vdd g_idle det_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-XMs_ref det_ref vsink vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMf_ref vdd g_idle det_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMs_ref det_ref vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
 XChold_ref det_ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XMoff_ref det_ref test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* AMPLIFIER BIAS
+* From vbn, not from the replica: with the CW source on, M1's gate rectifies and
+* moves va by a few millivolts, which would move the amplifiers' offsets.
+XMab_on vbn test_en vbn_det vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMab_gnd vbn_det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMab_n1 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; three vbn units, 15 uA
+XMab_n2 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMab_n3 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMab_p pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMab_off pb test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* AMPLIFIER, MIX PATH
+* gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
+XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAmix_inn d1_mix fb_mix tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
+XAmix_inp o1_mix mix_f tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
+XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAmix_cs det o1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
+XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 20 uA, so the pin's 10 pF sits above the loop's crossover
+XAmix_cc o1_mix det sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
+XAmix_r1 fb_mix ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_1 fb_mix rmix1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_2 rmix1 rmix2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_3 rmix2 rmix3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_4 rmix3 rmix4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_5 rmix4 rmix5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_6 rmix5 rmix6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_7 rmix6 rmix7 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_8 rmix7 rmix8 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_9 rmix8 rmix9 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_10 rmix9 rmix10 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_11 rmix10 rmix11 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_12 rmix11 rmix12 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_13 rmix12 rmix13 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_14 rmix13 rmix14 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_15 rmix14 rmix15 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_16 rmix15 rmix16 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_17 rmix16 rmix17 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_18 rmix17 rmix18 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_19 rmix18 rmix19 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_20 rmix19 rmix20 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_21 rmix20 rmix21 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_22 rmix21 rmix22 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_23 rmix22 rmix23 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_24 rmix23 rmix24 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_25 rmix24 rmix25 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_26 rmix25 rmix26 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_27 rmix26 rmix27 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_28 rmix27 rmix28 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_29 rmix28 rmix29 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_30 rmix29 rmix30 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_31 rmix30 rmix31 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_32 rmix31 rmix32 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_33 rmix32 rmix33 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_34 rmix33 rmix34 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_35 rmix34 rmix35 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_36 rmix35 rmix36 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_37 rmix36 rmix37 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_38 rmix37 rmix38 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_39 rmix38 rmix39 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAmix_r2_40 rmix39 det vss sky130_fd_pr__res_high_po w=0.35 l=18
+
+* AMPLIFIER, IN PATH
+* gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
+XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAin_inn d1_in fb_in tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
+XAin_inp o1_in in_f tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
+XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAin_cs det_in o1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
+XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 20 uA, so the pin's 10 pF sits above the loop's crossover
+XAin_cc o1_in det_in sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
+XAin_r1 fb_in ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_1 fb_in rin1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_3 rin2 rin3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_4 rin3 rin4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_5 rin4 rin5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_6 rin5 rin6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_7 rin6 rin7 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_8 rin7 rin8 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_9 rin8 rin9 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_10 rin9 rin10 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_11 rin10 rin11 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_12 rin11 rin12 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_13 rin12 rin13 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_14 rin13 rin14 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_15 rin14 rin15 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_16 rin15 rin16 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_17 rin16 rin17 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_18 rin17 rin18 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_19 rin18 rin19 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_20 rin19 rin20 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_21 rin20 rin21 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_22 rin21 rin22 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_23 rin22 rin23 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_24 rin23 rin24 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_25 rin24 rin25 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_26 rin25 rin26 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_27 rin26 rin27 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_28 rin27 rin28 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_29 rin28 rin29 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_30 rin29 rin30 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_31 rin30 rin31 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_32 rin31 rin32 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_33 rin32 rin33 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_34 rin33 rin34 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_35 rin34 rin35 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_36 rin35 rin36 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_37 rin36 rin37 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_38 rin37 rin38 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_39 rin38 rin39 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAin_r2_40 rin39 det_in vss sky130_fd_pr__res_high_po w=0.35 l=18
+
+* REFERENCE BUFFER
+* A unity-gain copy of det_ref takes the two gain networks' current, which on
+* the idle follower itself would move det_ref with the other two readings.
+XAref_tail tail_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAref_inn d1_ref ref_buf tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
+XAref_inp o1_ref det_ref tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
+XAref_ld1 d1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAref_ld2 o1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAref_cs ref_buf o1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
+XAref_src ref_buf pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAref_cc o1_ref ref_buf sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* OUTPUTS HELD AT VSS IN NORMAL MODE
+XMoff_det det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMoff_det_in det_in test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * WIRE ESTIMATES
 Cw_g_in g_in vss 3f
 Cw_g_mix g_mix vss 3f
 Cw_g_idle g_idle vss 3f
-Cw_det det vss 5f
-Cw_det_in det_in vss 5f
-Cw_det_ref det_ref vss 5f
+Cw_in_f in_f vss 5f
+Cw_mix_f mix_f vss 5f
+Cw_det det vss 10f
+Cw_det_in det_in vss 10f
+Cw_det_ref det_ref vss 10f
 Cw_vfb vfb vss 3f
 Cw_vsink vsink vss 3f
+Cw_pb pb vss 5f
+Cw_vbn_det vbn_det vss 3f
+Cw_ref_buf ref_buf vss 10f
 Cw_en test_en_b vss 2f
 .ends detector

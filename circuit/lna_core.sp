@@ -12,5 +12,5 @@ Xcomparator vdd vss vbn_cmp va vb cmp_en cmp comparator
 
 * TEST MODE
 * The detector returns on vss_rf: stage 2's signal current bounces vss by about as much as the pad swings.
-Xdetector rf_in mix va test_en det det_in det_ref vdd vss_rf detector
+Xdetector rf_in mix va vbn test_en det det_in det_ref vdd vss_rf detector
 .ends lna_core

@@ -2,7 +2,7 @@
 
 sucrose-lna is a low-noise amplifier hard macro for a Bluetooth Low Energy and 802.15.4 receiver on SKY130. It takes a single-ended 50 ohm pad at 2.4 GHz and drives the sources of the mixer's nfet_01v8 switch pair. A two-resonator band-pass match built with capacitive admittance inverters sets the band and the input impedance. An inductively degenerated nfet_01v8 cascode with a res_generic_po load gives most of the gain, and an inductor-free common-source stage drives the mixer. A five-bit constant-gm trim holds the first stage's gm against process, supply, temperature and resistor spread, and a test mode turns the pad and mix amplitudes into DC voltages for a tester with a CW source and a DC meter.
 
-The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The core is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match, cascode, stage 2, trim DAC and replica are drawn by `layout/core.py` (gdstk) and every macro bench simulates them as extracted by Magic (capacitance only). The bias, comparator and detector stay schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -11,53 +11,54 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The core i
                   |             |
  rf_in --C01--+- res1 --C12--+- res2 --C23--+-- g1                 vdd       vdd
               |              |              |                       |         |
-             Cr1            Cr2          M1 (nfet_01v8)   vcas--M2 cascode   R_L    M4 pfet load
+             Cr1            Cr2          M1 (nfet_01v8)   vcas--M2 cascode   R_L    M4 lvt pfet load
           (vss_rf)       (vss_rf)           |                       |         |      |
-                                           src -- Ls off-chip      out1 --Cc--+-- M3 CS (degenerated) --+--Co-- mix --> switch-pair sources
-                                                                              +-------Rf----------------+
- ibias --> bias --> trim_dac(code) --+--> M_A diode (4 fingers of M1) --va--R_B--> g1
+                                           src -- Ls off-chip      out1 --Cc--+-- M3 CS --+--Co-- mix --> switch-pair sources
+                                                                              +--Rf-------+--Csh--Rsh (gain-setting shunt)
+ ibias --> bias --> trim_dac(code) --+--> M_A diode (8 fingers of M1) --va--R_B--> g1
                                      +--> M_B diode (16 x M_A) over R_S
-                     va, vb --> comparator --> cmp
- trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done
- test_en --> detector: pad follower (rf_in), mix follower (behind a MIM divider), idle follower --> det_in, det, det_ref
+ bias (own branch) --> comparator (va, vb, cmp_en) --> cmp
+ trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done, cmp_en
+ test_en --> detector: pad, mix and idle followers, two gain-41 amplifiers --> det_in, det, det_ref
 ```
 
 ## Results
 
-Every figure is from `signoff run signoff/lna.toml` (schematic with estimated wire loads, no extraction). The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). Mismatch rows are 10 fixed-seed samples at tt.
+The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). "Extracted" figures come from `signoff sim signoff/lna.toml ac noise trim step held supply` on the drawn core; "schematic" figures from the same command with `--schematic`, where the drawn cells have no wire estimates. The sign-off itself is `make test`, whose printed table is the record.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst from 2.2 to 2.7 GHz (dB) | at most -8 (stretch -10 at tt) | -14.4 | -12.5 | -11.9 | -11.9 |
-| voltage gain, pad to mix, 2.45 GHz (dB) | at least 13 | 22.2 | 22.5 | 23.0 | 21.0 |
-| voltage gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 20.9 | 21.1 | 21.6 | 20.0 |
-| NF at 2.45 GHz (dB) | at most 5.0 (stretch 4.0 at tt) | 3.59 | 4.56 | 3.21 | 2.99 |
-| input 1 dB compression (dBm) | at least -22 | -15.2 | -19.5 | -19.0 | -13.2 |
-| mu, 0.1 to 10 GHz, 50 ohm ports | above 1 | 1.30 | 1.26 | 1.29 | 1.38 |
-| test-mode gain error (dB) | at most 2 | 0.14 | 0.09 | 0.68 | 0.98 |
-| supply current (mA) | at most 12 | 7.98 | | | |
-| whole macro with the controller, gain (dB) | at least 15 at tt, 13 elsewhere | 22.2 | 22.4 | 23.1 | 21.1 |
+| S11, worst 2.2 to 2.7 GHz (dB), extracted | at most -8 | -13.8 | -13.5 | -12.3 | -12.3 |
+| gain at 2.45 GHz (dB), extracted | at least 13 | 17.6 | 17.9 | 18.4 | 17.0 |
+| gain at 2.2 and 2.7 GHz (dB), extracted | at least 10 | 16.3 | 16.9 | 17.3 | 16.2 |
+| NF at 2.45 GHz (dB), extracted | at most 5.0 | 3.17 | 4.06 | 2.82 | 2.55 |
+| mu, 0.1 to 10 GHz, extracted | above 1 | 1.36 | 1.29 | 1.33 | **0.91** |
+| supply current (mA), test mode, extracted | at most 12 | 9.40 | | | |
+| trim code, extracted | 3 to 28 | 16 | 15 | 11 | 15 |
+| core current after trim (mA) | reported | 4.21 | 4.37 | 2.86 | 3.60 |
+| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 160 |
+| cmp edges after the step | 0 | 0 | 0 | 0 | 0 |
 
-The p1db bench also prints the peak swings at -22 dBm: 35 to 36 mV at g1, 138 to 150 mV at out1 and 303 to 350 mV at mix over the four corners.
+On the schematic at tt and ss_hot the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB; the drawn core costs about 1.3 dB of gain and 0.2 to 0.5 dB of NF. mu at ff_cold misses its row on the extracted core: it dips to 0.91 near 3 GHz through coupling between the stage-2 supply current and the vdd and vss bond wires (see `doc/notes/extracted-supply-coupling.md`), and the row stands in `signoff/pending`.
 
-A part keeps its code when its temperature changes. The held benches trim at the corner's temperature and then run at the other end of the range (-40 C after a warm trim, 105 C after a cold one). These are rows of the project's own configuration.
+With the code held from the other end of the temperature range (held bench, extracted) the NF is 2.59, 2.62, 4.29 and 3.98 dB and S11 at most -11.9 dB. Over 10 mismatch samples at tt the gain runs from 17.4 to 17.7 dB and the code from 15 to 17 (sigma 0.67 LSB); over all four corners the code sigma stays at 0.74 LSB or less.
 
-| row, code held | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| S11 (dB) | at most -8 | -13.9 | -12.1 | -12.1 | -11.4 |
-| gain at 2.45 GHz (dB) | at least 13 | 21.9 | 23.2 | 22.5 | 21.9 |
-| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 20.7 | 21.9 | 21.0 | 20.6 |
-| NF (dB) | at most 5.0 | 2.98 | 3.07 | 4.72 | 4.33 |
-| input 1 dB compression (dBm) | at least -22 | -14.6 | -19.3 | -19.2 | -13.7 |
+The compression, test-mode and whole-macro figures of the drawn core are printed by `make test`; the test-mode calibration comes from `make calibrate`, one testmode run at tt on the extracted core.
 
-| row over mismatch at tt, 10 samples | limit | worst |
+### Corner crossings
+
+Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector):
+
+| bench | ss, -40 C, 1.62 V, low R and C | ff, 105 C, 1.62 V, high R and C |
 |---|---|---|
-| voltage gain at 2.45 GHz (dB) | at least 13 | 21.8 |
-| test-mode gain error (dB) | at most 2 | 1.76 |
-| first-stage current after trim, all corners (mA) | reported | 1.87 to 4.50 |
-| first-stage current at mid code, all corners (mA) | reported | 2.52 to 4.50 |
+| ac: S11, gain, edge gain (dB), mu | -14.1, 17.0, 16.0, 1.38 | -13.0, 17.2, 15.1, 1.37 |
+| noise: NF (dB) | 2.75 | 4.07 |
+| p1db: IP1dB (dBm) | -20.7 | -17.9 |
+| trim: code, core current (mA), vbp (V) | 19, 3.98, 0.65 | 15, 4.02, 0.95 |
+| step: settling (ns), late cmp edges | 73, 0 | 131, 0 |
+| testmode: smallest change (mV), error (dB) | 4.3, 0.77 | time constant 192 ns, longer than the first window allowed; the bench now reads later |
 
-The trim controller's self-checking bench ends with 0 failures and 0 unknown outputs, and its OpenROAD flow on sky130hd routes with 0 violations, with setup and hold slack of 9.26 and 0.64 ns at the slow corner and 9.77 and 0.16 ns at the fast one. The Verilog-A model, the drawn core and its extraction are not built yet, and `signoff/pending` lists them.
+At the two ends of the trim range (ss, 105 C, 1.62 V, low R and C; ff, -40 C, 1.98 V, high R and C) the search ends at codes 24 and 9, leaving four codes or more to either end.
 
 ## Pins
 
@@ -76,13 +77,13 @@ The trim controller's self-checking bench ends with 0 failures and 0 unknown out
 | trim_start | digital in | a rising edge, held two clocks, starts a search |
 | test_en | digital in | high turns the detector on |
 | trim_code[4:0], trim_done | digital out | result of the last search |
-| det, det_in, det_ref | analog out | mix, pad and idle followers; held at vss when test_en is low |
+| det, det_in, det_ref | analog out | amplified mix and pad readings and the idle follower; held at vss when test_en is low |
 
 The board coils are L1 = 2.70 nH, L2 = 2.57 nH and Ls = 0.90 nH at Q = 30, written by `sizing/match.py` into `benches/fixtures/coils.inc`.
 
 ## Test mode
 
-With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, and takes the two changes. The gain is 10 log10 of the ratio of the det change to the det_in change plus an offset from `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt. The changes are 0.06 to 0.35 mV, so the meter must resolve 10 uV on a differential reading, and the bench rounds every reading to 10 uV. The detector returns on vss_rf, because stage 2's signal current bounces vss by about as much as the pad swings.
+With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, each after the detector has settled, and takes the two changes. Each follower feeds an amplifier of gain 41 set by unit resistors, so the changes are several millivolts and a 0.1 mV meter reads them. The gain is 10 log10 of the ratio of the det change to the det_in change plus the offset in `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt and `make test` makes again and compares. The testmode bench rounds every reading to 0.1 mV, prints the detector's time constant from the source step, and reads in two windows after at least five time constants.
 
 ## Running it
 
@@ -92,9 +93,11 @@ On a fresh machine, the whole macro with its controller at the typical corner (o
 
     make system
 
-The tests, which build everything from source, run the Python tests and `signoff run` on every configuration in `signoff/`, and print `signoff/pending`:
+The tests, which build everything from source (tables, match, DAC array, input steps, the drawn cells with `make layout`), run the Python tests and `signoff run` on every configuration in `signoff/` with the calibration check beside them, and print `signoff/pending`:
 
     make test
+
+The drawn cells each have a configuration of kind analog (`signoff/lna_match.toml`, `lna_cascode.toml`, `lna_stage2.toml`, `trim_dac.toml`, `trim_replica.toml`) with Magic and KLayout DRC, netgen LVS and one row on the block alone.
 
 ## Layout of the repository
 
@@ -105,5 +108,6 @@ The tests, which build everything from source, run the Python tests and `signoff
 | benches | ngspice decks, their post-processing and the board, mixer and tester fixtures |
 | rf | S-parameter, mu, noise-figure and compression measurement on scikit-rf |
 | rtl, flow | the trim controller and its OpenROAD flow script |
+| layout | the gdstk script of the drawn core and the PNG writer; `doc/layout` holds the pictures |
 | tests | Python tests with their decks in `tests/cases`, the controller's bench in `tests/sar`, planted faults in `tests/faults` |
 | doc | the design review table and notes on each design failure met |
