@@ -29,7 +29,7 @@ check-generated: tables match dac steps
 
 # The test-mode calibration is made again from one testmode run at tt into
 # build/, so that a sign-off run beside it never reads a half-written table.
-check-calibration: layout
+check-calibration:
 	$(PYTHON) benches/calibrate_testmode.py --out build/calibration/testmode_calibration.txt
 	diff benches/testmode_calibration.txt build/calibration/testmode_calibration.txt
 
