@@ -24,26 +24,26 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match,
 
 ## Results
 
-The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). "Extracted" figures come from `signoff sim signoff/lna.toml ac noise trim step held supply` on the drawn core; "schematic" figures from the same command with `--schematic`, where the drawn cells have no wire estimates. The sign-off itself is `make test`, whose printed table is the record.
+The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). "Extracted" figures come from `signoff sim signoff/lna.toml ac noise trim step held supply` on the drawn core (the ac rows again after the match was last regenerated); "schematic" figures from the same command with `--schematic`, where the drawn cells have no wire estimates. The sign-off itself is `make test`, whose printed table is the record.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB), extracted | at most -8 | -13.8 | -13.5 | -12.3 | -12.3 |
-| gain at 2.45 GHz (dB), extracted | at least 13 | 17.6 | 17.9 | 18.4 | 17.0 |
-| gain at 2.2 and 2.7 GHz (dB), extracted | at least 10 | 16.3 | 16.9 | 17.3 | 16.2 |
+| S11, worst 2.2 to 2.7 GHz (dB), extracted | at most -8 | -20.4 | -18.0 | -16.4 | -18.5 |
+| gain at 2.45 GHz (dB), extracted | at least 13 | 17.6 | 17.9 | 18.4 | 17.3 |
+| gain at 2.2 and 2.7 GHz (dB), extracted | at least 10 | 15.7 | 16.3 | 16.6 | 15.5 |
 | NF at 2.45 GHz (dB), extracted | at most 5.0 | 3.17 | 4.06 | 2.82 | 2.55 |
-| mu, 0.1 to 10 GHz, extracted | above 1 | 1.36 | 1.29 | 1.33 | **0.91** |
+| mu, 0.1 to 10 GHz, extracted | above 1 | 1.27 | 1.29 | 1.29 | **0.85** |
 | supply current (mA), test mode, extracted | at most 12 | 9.40 | | | |
 | trim code, extracted | 3 to 28 | 16 | 15 | 11 | 15 |
 | core current after trim (mA) | reported | 4.21 | 4.37 | 2.86 | 3.60 |
 | settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 160 |
 | cmp edges after the step | 0 | 0 | 0 | 0 | 0 |
 
-On the schematic at tt and ss_hot the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB; the drawn core costs about 1.3 dB of gain and 0.2 to 0.5 dB of NF. mu at ff_cold misses its row on the extracted core: it dips to 0.91 near 3 GHz through coupling between the stage-2 supply current and the vdd and vss bond wires (see `doc/notes/extracted-supply-coupling.md`), and the row stands in `signoff/pending`.
+On the schematic at tt and ss_hot the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB; the drawn core costs about 1.3 dB of gain and 0.2 to 0.5 dB of NF. mu at ff_cold misses its row on the extracted core: it dips to 0.85 near 3 GHz through coupling between the stage-2 supply current and the vdd and vss bond wires (see `doc/notes/extracted-supply-coupling.md`), and the row stands in `signoff/pending`.
 
 With the code held from the other end of the temperature range (held bench, extracted) the NF is 2.59, 2.62, 4.29 and 3.98 dB and S11 at most -11.9 dB. Over 10 mismatch samples at tt the gain runs from 17.4 to 17.7 dB and the code from 15 to 17 (sigma 0.67 LSB); over all four corners the code sigma stays at 0.74 LSB or less.
 
-The compression, test-mode and whole-macro figures of the drawn core are printed by `make test`; the test-mode calibration comes from `make calibrate`, one testmode run at tt on the extracted core.
+Before the last regeneration of the match, `signoff sim signoff/lna.toml testmode p1db` on the extracted core gave, at tt, ss_hot, ss_cold and ff_cold: IP1dB -19.3, -20.9, -20.1 and -19.4 dBm; test-mode error 0.01, 0.30, 0.13 and 0.31 dB; smallest change 5.4, 5.1, 6.4 and 5.3 mV; ratio drift between the windows 0.012, 0.043, 0.033 and 0.002 dB. The whole-macro bench on the extracted core and the test mode over mismatch were not run here; `make test` prints them. The test-mode calibration comes from `make calibrate`, one testmode run at tt on the extracted core.
 
 ### Corner crossings
 

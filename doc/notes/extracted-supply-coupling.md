@@ -1,6 +1,6 @@
 # Stability dip on the extracted core
 
-With the core drawn and extracted, the ac bench at ff_cold (`signoff sim signoff/lna.toml ac --corner ff_cold`) gave mu of 1.03 near 3.0 GHz with 2 um fingers and 0.91 after the RF devices were redrawn with 4 um fingers, against 1.46 on the schematic. S12 rises to -16 dB there while S21 is still 8.5 dB.
+With the core drawn and extracted, the ac bench at ff_cold (`signoff sim signoff/lna.toml ac --corner ff_cold`) gave mu of 1.03 near 3.0 GHz with 2 um fingers 0.91 after the RF devices were redrawn with 4 um fingers, and 0.85 after the match was sized again against that cascode, against 1.46 on the schematic. S12 rises to -16 dB there while S21 is still 8.5 dB.
 
 ## Cause
 
