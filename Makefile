@@ -28,32 +28,40 @@ check-generated: tables match dac steps
 		benches/fixtures/steps.sp
 
 # The test-mode calibration is made again from one testmode run at tt into
-# build/, so that a sign-off run beside it never reads a half-written table.
+# build/ and compared with the committed table. Alone, the target runs the bench;
+# `make test` reads the sign-off's own tt run instead of simulating it twice.
+CALIBRATION_FROM ?=
 check-calibration:
-	$(PYTHON) benches/calibrate_testmode.py --out build/calibration/testmode_calibration.txt
+	$(PYTHON) benches/calibrate_testmode.py $(CALIBRATION_FROM) --out build/calibration/testmode_calibration.txt
 	diff benches/testmode_calibration.txt build/calibration/testmode_calibration.txt
 
 # TESTS AND SIGN-OFF
-# The calibration run goes beside the tests and the sign-off, because it takes
-# as long as one testmode run.
 test: all
-	@mkdir -p build
-	@$(MAKE) --no-print-directory check-calibration > build/check-calibration.log 2>&1 & calibration=$$!; \
-	$(MAKE) --no-print-directory pytest signoff; status=$$?; \
-	wait $$calibration; calibrated=$$?; \
-	echo "== make check-calibration"; cat build/check-calibration.log; \
+	@$(MAKE) -k --no-print-directory pytest signoff; status=$$?; \
+	echo "== make check-calibration"; \
+	$(MAKE) --no-print-directory check-calibration CALIBRATION_FROM="--from-run build/signoff/lna/spec/testmode/tt"; \
+	calibrated=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	[ $$status -eq 0 ] && [ $$calibrated -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest tests -q
 
+# Every configuration runs, side by side, each into its own log; the logs are
+# printed in order and any failure fails the target.
 signoff:
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/signoff-logs
+	@pids=""; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; for entry in $$pids; do \
+		pid=$${entry%%:*}; config=$${entry#*:}; \
+		wait $$pid || status=1; \
+		echo "== $(SIGNOFF) run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

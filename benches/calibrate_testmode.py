@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Run the testmode bench once at tt and write the detector calibration table from its readings."""
+"""Write the detector calibration table from the readings of one testmode run at tt.
+
+By default the script runs the testmode bench at tt itself. With --from-run it reads the
+post log of a testmode run already made at tt, such as the sign-off's own.
+"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -13,13 +18,17 @@ RUN = Path("build/calibration")
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path("benches/testmode_calibration.txt"))
+    parser.add_argument("--from-run", type=Path, help="folder of a testmode run at tt that holds post.log")
     args = parser.parse_args()
 
     # The post prints ratio_db and pad_mix_gain_db before it reads any table, so
     # the run serves even when the committed table is stale.
-    subprocess.run(["signoff", "sim", "signoff/lna.toml", "testmode", "--corner", "tt", "--samples", "0",
-                    "--out", str(RUN)], check=False)
-    log = RUN / "spec/testmode/tt/post.log"
+    if args.from_run is None:
+        subprocess.run(["signoff", "sim", "signoff/lna.toml", "testmode", "--corner", "tt", "--samples", "0",
+                        "--out", str(RUN)], check=False)
+        log = RUN / "spec/testmode/tt/post.log"
+    else:
+        log = args.from_run / "post.log"
     if not log.exists():
         sys.exit(f"no testmode log at {log}")
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
@@ -28,6 +37,8 @@ def main():
         gain_db = float(figures["pad_mix_gain_db"])
     except (KeyError, ValueError):
         sys.exit(f"the testmode run printed no ratio_db or pad_mix_gain_db; see {log}")
+    if not (math.isfinite(ratio_db) and math.isfinite(gain_db)):
+        sys.exit(f"the testmode run printed a ratio_db or pad_mix_gain_db that is not a number; see {log}")
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(

@@ -56,13 +56,13 @@ XMab_off pb test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 
 * AMPLIFIER, MIX PATH
 * gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
-XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
 XAmix_inn d1_mix fb_mix tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAmix_inp o1_mix mix_f tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
 XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAmix_cs det o1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
-XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 20 uA, so the pin's 10 pF sits above the loop's crossover
+XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 63 uA at tt, so the pin's 10 pF sits above the loop's crossover
 XAmix_cc o1_mix det sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
 XAmix_r1 fb_mix ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAmix_r2_1 fb_mix rmix1 vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -108,13 +108,13 @@ XAmix_r2_40 rmix39 det vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * AMPLIFIER, IN PATH
 * gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
-XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
 XAin_inn d1_in fb_in tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAin_inp o1_in in_f tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
 XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAin_cs det_in o1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
-XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 20 uA, so the pin's 10 pF sits above the loop's crossover
+XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 63 uA at tt, so the pin's 10 pF sits above the loop's crossover
 XAin_cc o1_in det_in sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
 XAin_r1 fb_in ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_r2_1 fb_in rin1 vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -161,7 +161,7 @@ XAin_r2_40 rin39 det_in vss sky130_fd_pr__res_high_po w=0.35 l=18
 * REFERENCE BUFFER
 * A unity-gain copy of det_ref takes the two gain networks' current, which on
 * the idle follower itself would move det_ref with the other two readings.
-XAref_tail tail_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA
+XAref_tail tail_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
 XAref_inn d1_ref ref_buf tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
 XAref_inp o1_ref det_ref tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
 XAref_ld1 d1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

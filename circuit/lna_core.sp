@@ -2,7 +2,7 @@
 * SIGNAL PATH
 Xmatch rf_in res1 res2 g1 vss_rf lna_match
 Xcascode g1 src out1 va vcas vdd vss_rf lna_cascode
-Xstage2 out1 mix vbp vdd vss lna_stage2
+Xstage2 out1 mix vbp vdd vss vss_rf lna_stage2
 
 * BIAS AND TRIM
 Xbias vdd vss ibias vbn vbn_cmp vcas vbp bias

@@ -1,4 +1,4 @@
-.subckt lna_stage2 out1 mix vbp vdd vss
+.subckt lna_stage2 out1 mix vbp vdd vss vss_rf
 * COUPLING
 * 2 pF against the 5 kohm bias path and the M3 gate, under 0.1 dB of loss at 2.45 GHz
 * Two equal units, because the kit limits a MIM plate to 30 um; together the 1946 fF of one 31 um plate
@@ -30,6 +30,15 @@ XRsh sh vss sky130_fd_pr__res_generic_po w=20 l=30
 * M4's Cgd carries the mix swing into vbp, so vbp is held to vdd here
 XCbp1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* GROUND TIE
+* M3's signal current returns through the vss bond wire and bounces vss by a quarter of the mix swing;
+* the vss-referenced bias (vcas, va, vbn) carries that bounce to the first stage, which sits on vss_rf,
+* and closes a loop near 3 GHz. 1 pF with 100 ohm ties the two grounds above 1.6 GHz and damps the
+* vss to vss_rf resonance: mu rose from 0.85 to 1.50 at ff_cold in the extracted ac bench, S11 moved
+* by 1.2 dB; 10 ohm or less detunes the match, 400 ohm leaves mu at 1.15. No DC path between the pins.
+XCgnd gx vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=27.7
+XRgnd gx vss_rf sky130_fd_pr__res_generic_po w=4 l=8.3
 
 * OUTPUT
 * 10 pF loses under 0.2 dB into the 140 - j65 ohm of the switch pair

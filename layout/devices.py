@@ -266,16 +266,22 @@ class Instance:
     params: dict
 
 
-def read_subckt(path, name):
-    """Instances of one subcircuit of a hand-written or generated netlist, with numeric parameters."""
+def read_subckt(path, name, ports=None):
+    """Instances of one subcircuit of a hand-written or generated netlist, with numeric parameters.
+
+    Inline comments after '$' or ';' are dropped. With ports given, the subcircuit's ports must be
+    exactly those, in that order, as the layout draws them.
+    """
     text = Path(path).read_text()
     found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not found:
         raise ValueError(f"no subcircuit {name} in {path}")
+    if ports is not None and found.group(1).split() != list(ports):
+        raise ValueError(f"{name} ports are {found.group(1).split()}, drawn as {list(ports)}")
     body = re.sub(r"\n\+", " ", found.group(2))
     instances = []
     for line in body.splitlines():
-        line = line.split("$")[0].strip()
+        line = re.split(r"[$;]", line)[0].strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()

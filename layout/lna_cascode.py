@@ -57,9 +57,7 @@ ROUTE = 3.0                      # met4 width of the vcas and dd_mid routes
 
 def netlist():
     """Device groups of the schematic, checked against the drawn nodes."""
-    ports, instances = read_subckt(NETLIST, NAME)
-    if ports != PORTS:
-        raise ValueError(f"{NAME} ports are {ports}, drawn as {PORTS}")
+    ports, instances = read_subckt(NETLIST, NAME, PORTS)
     groups = defaultdict(list)
     for instance in instances:
         name = instance.name.lower()

@@ -30,9 +30,7 @@ PORT = 2.0                       # port tabs at the cell edge
 
 def capacitors():
     """Units of each capacitor, in netlist order, checked against the drawn terminals."""
-    ports, instances = read_subckt(NETLIST, NAME)
-    if ports != PORTS:
-        raise ValueError(f"{NAME} ports are {ports}, drawn as {PORTS}")
+    ports, instances = read_subckt(NETLIST, NAME, PORTS)
     units = defaultdict(list)
     for instance in instances:
         if instance.model != "sky130_fd_pr__cap_mim_m3_1":

@@ -15,6 +15,8 @@ CC = (21.865, 2)                             # unit side, units
 CSH = (21.865, 2)
 CBP = (22.0, 2)
 CO = (28.95, 3, 2)                           # unit side, columns, rows
+CGND = (17.5, 27.7)                          # w, l of the ground-tie MIM
+RGND = (4.0, 8.3)                            # w, l of its damping resistor
 
 # ROW SECTION, FROM THE DIFFUSION'S LOWER EDGE
 BAND = (-0.75, -0.34)                        # body tap under the row, li1 only
@@ -230,12 +232,32 @@ def draw(lib):
     rect(cell, "met4", Box(D3_SPINE, d3_top - 1.0, D3_SPINE + SPINE, co_sheet.y0 + 1.0))
     mix = rect(cell, "met3", Box(co_plate.x0 + 40.0, co_plate.y1, co_plate.x0 + 44.0, co_plate.y1 + 2.0))
 
+    # GROUND TIE LEFT OF M4: RGND ABOVE M3'S GATE LINE, CGND OVER IT, VSS DOWN A MET3 STRIP
+    rgnd_w, rgnd_l = RGND
+    to_rf, to_gx = poly_resistor(cell, 1.5, 6.0, rgnd_w, rgnd_l)
+    inner = Box(to_rf.x0, to_rf.y0 + 0.2, to_gx.x1, to_rf.y1 - 0.2)
+    gx = Box(to_gx.x1 + 0.3, inner.y0, to_gx.x1 + 1.5, inner.y1)
+    rect(cell, "met1", Box(to_gx.x0, inner.y0, gx.x1, inner.y1))
+    via_stack(cell, gx, "met1", "met4")
+    vss_rf = Box(G3_SPINE, inner.y0, to_rf.x0 - 0.3, inner.y1)
+    rect(cell, "met1", Box(vss_rf.x1 - 1.2, inner.y0, to_rf.x1, inner.y1))
+    via_stack(cell, Box(vss_rf.x1 - 1.2, inner.y0, vss_rf.x1, inner.y1), "met1", "met2")
+    rect(cell, "met2", vss_rf)
+    cgnd_w, cgnd_l = CGND
+    cgnd = mim(cell, 0.0, 11.5, cgnd_w, cgnd_l)
+    rect(cell, "met4", Box(gx.x0, gx.y0, gx.x1, cgnd.top.y0 + 1.0))
+    # the strip stops 1.34 um from CC's plate (capm.11)
+    strip = Box(13.0, vss.y0 + 0.25, 16.5, cgnd.bottom.y0 + 0.5)
+    rect(cell, "met3", strip)
+    via_stack(cell, Box(strip.x0, strip.y0, strip.x1, vss.y1), "met2", "met3")
+
     # PORTS
     label(cell, "met4", "out1", out1.grown(-0.2))
     label(cell, "met3", "mix", mix.grown(-0.2))
     label(cell, "met3", "vbp", Box(vbp.x0, vbp.y0 + 4.0, vbp.x1, vbp.y0 + 6.0).grown(-0.2))
     label(cell, "met3", "vdd", Box(vdd.x0, vdd.y0 + 4.0, vdd.x1, vdd.y0 + 6.0).grown(-0.2))
     label(cell, "met2", "vss", Box(vss.x0, vss.y0, vss.x0 + 2.0, vss.y1).grown(-0.1))
+    label(cell, "met2", "vss_rf", Box(vss_rf.x0, vss_rf.y0, vss_rf.x0 + 2.0, vss_rf.y1).grown(-0.1))
 
     boundary(cell)
     return cell

@@ -1,5 +1,4 @@
 from collections import Counter
-from dataclasses import replace
 
 from devices import ROOT, Box, boundary, label, read_subckt, rect, snap
 from mos import (BAR_LICON, DIFF_COLUMN, LICON, TRACK, VIA2, body_tap, column, finger_row, strap, tap_ring,
@@ -42,14 +41,8 @@ TAP_WIDTH = 0.4
 
 
 def netlist():
-    """Ports and instances, with the generator's ';' comments taken off the device lines."""
-    ports, instances = read_subckt(NETLIST, NAME)
-    cleaned = []
-    for instance in instances:
-        fields = list(instance.nodes) + [instance.model]
-        model = next(index for index, word in enumerate(fields) if word.startswith("sky130_fd_pr__"))
-        cleaned.append(replace(instance, nodes=tuple(fields[:model]), model=fields[model]))
-    return ports, cleaned
+    """Ports and instances of the generated netlist."""
+    return read_subckt(NETLIST, NAME)
 
 
 def unit_map():

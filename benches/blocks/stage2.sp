@@ -11,7 +11,7 @@ Rsource source out1 170
 XPref vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Iref vbp 0 20u
 
-Xdut out1 mix vbp vdd 0 lna_stage2
+Xdut out1 mix vbp vdd 0 0 lna_stage2
 
 * MIXER SWITCH PAIR, SOURCES ON MIX
 Rmixer_link mix mixer_in 1m

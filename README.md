@@ -69,7 +69,7 @@ At the two ends of the trim range (ss, 105 C, 1.62 V, low R and C; ff, -40 C, 1.
 | src | RF | source of M1, to the off-chip degeneration inductor Ls |
 | mix | RF out | AC-coupled output into the switch-pair sources |
 | vdd | supply | 1.62 to 1.98 V |
-| vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk |
+| vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
 | vss | ground | stage 2, bias, comparator, detector and logic |
 | ibias | analog in | 20 uA reference current |
 | trim_clk | digital in | trim clock, 1 to 10 MHz |
