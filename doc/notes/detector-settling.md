@@ -10,6 +10,14 @@ Both gain-41 amplifiers were given half the Miller capacitance (0.1 pF), three t
 
 A run of the testmode deck on the schematic at tt with the original detector, probing the bias nodes (0.9 us, outside CI), shows where the slow part lies. The pad and mix followers settle within 20 ns of the step. det_ref, the idle follower's output, is a pin: the follower drives the tester's 10 pF through about 15 kohm (1/gm at 2.5 uA), a time constant near 145 ns, and it moves by 37 uV with the source on, following vfb (21 uV at once) and va (33 uV). The amplifiers refer to a buffered copy of det_ref, so they multiply that 37 uV by 40 into a 1.5 mV tail on det and det_in; mix_f also drifts by 23 uV over 700 ns. A faster amplifier only copies these tails sooner, and reading earlier would raise the ratio drift between the two windows, already 0.043 dB of the 0.05 dB allowed at ss_hot.
 
+## Attempt: a looser simulator tolerance
+
+The bench runs at reltol = 1e-4 because the followers move by about a tenth of a millivolt. The same schematic run at tt with reltol = 1e-3, side by side with one at 1e-4 (both from the committed decks, outside CI), took 253 s against 345 s, with the same time constant, changes and drift, but a ratio 0.042 dB lower and a pad-to-mix gain 0.01 dB lower. A 27 % shorter run does not bring CI near its aim and moves the calibration by 0.04 dB, so the tolerance stays at 1e-4.
+
+## Attempt: the order of the runs
+
+The sign-off started the benches in the order of `signoff/lna.toml`, so the whole-macro runs and the flow came after the last testmode runs. The benches are now listed longest first, the drawn cells' configurations run beside the macro's, and the calibration check reads the sign-off's own tt testmode run instead of simulating it again.
+
 ## State
 
 The amplifier change was not kept; the detector is as before, with the comments on its currents corrected to the operating point (14 uA tails, 63 uA output sources at tt). Shortening the bench needs det_ref's pin driven by a buffer rather than by the idle follower, and the bias drift with the source on found and removed; neither is done. CI time stays over its aim and is written down with the CI run that measured it.
