@@ -24,30 +24,37 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match,
 
 ## Results
 
-The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). "Extracted" figures come from `signoff sim signoff/lna.toml ac noise trim step held supply` on the drawn core (the ac rows again after the match was last regenerated); "schematic" figures from the same command with `--schematic`, where the drawn cells have no wire estimates. The sign-off itself is `make test`, whose printed table is the record.
+The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The figures below come from one whole `make test` on a clean clone (the sign-off `signoff run signoff/lna.toml`), on the drawn core as extracted by Magic, with the bias, comparator and detector as schematics with wire estimates. `signoff` labels the macro's rows "on the schematic" because `signoff/lna.toml` is of kind models; the netlists it simulated for the five drawn cells were the extracted ones (`build/signoff/lna/netlists/`). The printed table of `make test` is the record.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB), extracted | at most -8 | -20.4 | -18.0 | -16.4 | -18.5 |
-| gain at 2.45 GHz (dB), extracted | at least 13 | 17.6 | 17.9 | 18.4 | 17.3 |
-| gain at 2.2 and 2.7 GHz (dB), extracted | at least 10 | 15.7 | 16.3 | 16.6 | 15.5 |
-| NF at 2.45 GHz (dB), extracted | at most 5.0 | 3.17 | 4.06 | 2.82 | 2.55 |
-| mu, 0.1 to 10 GHz, extracted | above 1 | 1.27 | 1.29 | 1.29 | **0.85** |
-| supply current (mA), test mode, extracted | at most 12 | 9.40 | | | |
-| trim code, extracted | 3 to 28 | 16 | 15 | 11 | 15 |
-| core current after trim (mA) | reported | 4.21 | 4.37 | 2.86 | 3.60 |
-| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 160 |
-| cmp edges after the step | 0 | 0 | 0 | 0 | 0 |
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -18.9 | -17.7 | -15.1 | -16.9 |
+| gain at 2.45 GHz (dB) | at least 13 | 17.8 | 17.9 | 18.7 | 17.4 |
+| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.9 | 15.7 | 16.3 | 16.0 |
+| NF at 2.45 GHz (dB) | at most 5.0 | 3.10 | 4.00 | 2.80 | 2.43 |
+| mu, 0.1 to 10 GHz | above 1 | 1.36 | 1.29 | 1.33 | 1.50 |
+| IP1dB (dBm) | at least -22 | -19.4 | -21.1 | -20.3 | -19.6 |
+| test-mode gain error (dB) | at most 2 | 0.04 | 0.39 | 0.23 | 0.44 |
+| smallest test-mode change (mV) | at least 3 | 4.9 | 4.4 | 5.2 | 4.4 |
+| test-mode ratio drift between windows (dB) | at most 0.05 | 0.011 | 0.041 | 0.029 | 0.001 |
+| detector time constant (ns); windows open after (time constants) | at least 5 | 137; 7.3 | 172; 5.8 | 123; 8.1 | 104; 9.6 |
+| supply current (mA), test mode; normal mode | at most 12 | 9.40; 8.92 | | | |
+| trim code | 3 to 28 | 16 | 16 | 11 | 15 |
+| core current after trim (mA) | reported | 4.21 | 4.53 | 2.86 | 3.60 |
+| vbp (V) | printed | 0.97 | 0.79 | 0.65 | 1.17 |
+| settling of va - vb after a code step (ns) | at most 400 | 141 | 141 | 65 | 159 |
+| cmp edges later than 400 ns after the step | 0 | 0 | 0 | 0 | 0 |
+| code held from the other end of the range: S11 (dB), NF (dB), IP1dB (dBm) | -8, 5.0, -22 | -17.2, 2.53, -19.8 | -16.1, 2.56, -21.1 | -15.1, 4.25, -19.4 | -18.3, 3.82, -17.5 |
 
-On the schematic at tt and ss_hot the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB; the drawn core costs about 1.3 dB of gain and 0.2 to 0.5 dB of NF. mu at ff_cold misses its row on the extracted core: it dips to 0.85 near 3 GHz through coupling between the stage-2 supply current and the vdd and vss bond wires (see `doc/notes/extracted-supply-coupling.md`), and the row stands in `signoff/pending`.
+Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.93 dB, the code from 15 to 17, and the test-mode error stays at 0.19 dB or less with changes of 4.8 mV or more. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.00 dB and held NF at most 4.25 dB (4.5, met), IP1dB -19.4 to -21.1 dBm against -19 dBm (missed at every corner; printed as a stretch row).
 
-With the code held from the other end of the temperature range (held bench, extracted) the NF is 2.59, 2.62, 4.29 and 3.98 dB and S11 at most -11.9 dB. Over 10 mismatch samples at tt the gain runs from 17.4 to 17.7 dB and the code from 15 to 17 (sigma 0.67 LSB); over all four corners the code sigma stays at 0.74 LSB or less.
+The whole-macro bench (`system`: supply ramp, controller in d_cosim, trim search, -30 dBm at 2.45 GHz) timed out at 10 minutes a run in that sign-off and has been given 40; its figures are in the output of the next whole run and are not copied here yet.
 
-Before the last regeneration of the match, `signoff sim signoff/lna.toml testmode p1db` on the extracted core gave, at tt, ss_hot, ss_cold and ff_cold: IP1dB -19.3, -20.9, -20.1 and -19.4 dBm; test-mode error 0.01, 0.30, 0.13 and 0.31 dB; smallest change 5.4, 5.1, 6.4 and 5.3 mV; ratio drift between the windows 0.012, 0.043, 0.033 and 0.002 dB. The whole-macro bench on the extracted core and the test mode over mismatch were not run here; `make test` prints them. The test-mode calibration comes from `make calibrate`, one testmode run at tt on the extracted core.
+Before layout, on the schematic at tt and ss_hot, the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB (`signoff sim signoff/lna.toml ac noise --schematic`, before the ground tie of stage 2). The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
 
 ### Corner crossings
 
-Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector):
+Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), before the ground tie of stage 2 was drawn; these runs were not made again after it:
 
 | bench | ss, -40 C, 1.62 V, low R and C | ff, 105 C, 1.62 V, high R and C |
 |---|---|---|
@@ -93,7 +100,7 @@ On a fresh machine, the whole macro with its controller at the typical corner (o
 
     make system
 
-The tests, which build everything from source (tables, match, DAC array, input steps, the drawn cells with `make layout`), run the Python tests and `signoff run` on every configuration in `signoff/` with the calibration check beside them, and print `signoff/pending`:
+The tests, which build everything from source (tables, match, DAC array, input steps, the drawn cells with `make layout`), run the Python tests and `signoff run` on every configuration in `signoff/` side by side, then remake the test-mode calibration from the sign-off's own tt testmode run and compare it with the committed table, and print `signoff/pending`:
 
     make test
 

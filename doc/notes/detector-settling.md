@@ -16,7 +16,7 @@ The bench runs at reltol = 1e-4 because the followers move by about a tenth of a
 
 ## Attempt: the order of the runs
 
-The sign-off started the benches in the order of `signoff/lna.toml`, so the whole-macro runs and the flow came after the last testmode runs. The benches are now listed longest first, the drawn cells' configurations run beside the macro's, and the calibration check reads the sign-off's own tt testmode run instead of simulating it again.
+In a whole sign-off the benches ran in the order of the rows that use them, so the whole-macro runs and the flow came after the last testmode runs. Listing the benches longest first in `signoff/lna.toml` did not change that order (seen in the next whole run). What was kept: the drawn cells' configurations run beside the macro's, and the calibration check reads the sign-off's own tt testmode run instead of simulating it again.
 
 ## State
 
