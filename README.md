@@ -48,7 +48,7 @@ The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold
 
 Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.93 dB, the code from 15 to 17, and the test-mode error stays at 0.19 dB or less with changes of 4.8 mV or more. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.00 dB and held NF at most 4.25 dB (4.5, met), IP1dB -19.4 to -21.1 dBm against -19 dBm (missed at every corner; printed as a stretch row).
 
-The whole-macro bench (`system`: supply ramp, controller in d_cosim, trim search, -30 dBm at 2.45 GHz) timed out at 10 minutes a run in that sign-off and has been given 40; its figures are in the output of the next whole run and are not copied here yet.
+The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz), from the next whole run after its time budget was raised from 10 to 40 minutes a run: code 16, 16, 11 and 15, each equal to the operating-point search, trim_done at 7.05 us, no cmp edge after trim_done, gain 17.68, 17.99, 18.59 and 17.33 dB, and 0.002, 0.005, 0.003 and 0.0004 dB between its two windows. That whole `.ci/run` on a clean clone took 69 minutes on 8 cores, over the 30-minute aim; see `doc/notes/detector-settling.md`.
 
 Before layout, on the schematic at tt and ss_hot, the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB (`signoff sim signoff/lna.toml ac noise --schematic`, before the ground tie of stage 2). The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
 
