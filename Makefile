@@ -54,12 +54,12 @@ signoff:
 	@pids=""; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+		$(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	status=0; for entry in $$pids; do \
-		pid=$${entry%%:*}; config=$${entry#*:}; \
-		wait $$pid || status=1; \
-		echo "== $(SIGNOFF) run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+		name=$${entry#*:}; \
+		wait $${entry%%:*} || status=1; \
+		echo "== $(SIGNOFF) run signoff/$$name.toml"; cat build/signoff-logs/$$name.log; \
 	done; \
 	exit $$status
 

@@ -35,8 +35,8 @@ XCbp2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * M3's signal current returns through the vss bond wire and bounces vss by a quarter of the mix swing;
 * the vss-referenced bias (vcas, va, vbn) carries that bounce to the first stage, which sits on vss_rf,
 * and closes a loop near 3 GHz. 1 pF with 100 ohm ties the two grounds above 1.6 GHz and damps the
-* vss to vss_rf resonance: mu rose from 0.85 to 1.50 at ff_cold in the extracted ac bench, S11 moved
-* by 1.2 dB; 10 ohm or less detunes the match, 400 ohm leaves mu at 1.15. No DC path between the pins.
+* vss to vss_rf resonance: mu rose from 0.85 to 1.50 at ff_cold in the extracted ac bench and S11 moved
+* by 1.6 dB; 10 pF with 5 ohm moved S11 by 6 dB, 400 ohm left mu at 1.15. No DC path between the pins.
 XCgnd gx vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=27.7
 XRgnd gx vss_rf sky130_fd_pr__res_generic_po w=4 l=8.3
 
