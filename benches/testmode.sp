@@ -1,8 +1,8 @@
 * testmode: gain read from the DC pins against the transient gain, -30 dBm CW
 .include benches/fixtures/rig.sp
 
-* PORT 1, SOURCE OFF UNTIL 100 NS, THEN -30 DBM AVAILABLE
-Bport1 port1 0 V = pwl(time, 0, 0, 100e-9, 0, 101e-9, 0.02, 1, 0.02) * sin(1.5393804e10 * time)
+* PORT 1, SOURCE OFF UNTIL 30 NS, THEN -30 DBM AVAILABLE
+Bport1 port1 0 V = pwl(time, 0, 0, 30e-9, 0, 31e-9, 0.02, 1, 0.02) * sin(1.5393804e10 * time)
 Rport1 port1 rf_in 50
 
 * the followers move by tenths of a millivolt ahead of the amplifiers
@@ -16,7 +16,7 @@ set numdgt=12
 .include benches/trim_search.inc
 alter @vtest_en[dc] = $trim_supply
 
-tran 2p 1.42u 0 20p
+tran 2p 0.52u 0 20p
 wrdata testmode.txt v(rf_in) v(mix) v(det) v(det_in) v(det_ref) v(xdut.xdetector.mix_f) v(xdut.xdetector.in_f) v(xmixer.if_p)
 .endc
 .end

@@ -7,9 +7,9 @@ import numpy as np
 import rf
 
 FREQUENCY = 2.45e9
-STEP_S = 100e-9                                  # CW source switched on
-OFF_WINDOW = (50e-9, 100e-9)
-ON_WINDOWS = ((1.10e-6, 1.20e-6), (1.32e-6, 1.42e-6))
+STEP_S = 30e-9                                   # CW source switched on
+OFF_WINDOW = (10e-9, 30e-9)
+ON_WINDOWS = ((0.38e-6, 0.42e-6), (0.48e-6, 0.52e-6))
 SETTLED_TAUS = 5                                 # the first on window opens this many time constants after the step
 METER_RESOLUTION_V = 1e-4                        # the tester's DC meter, reading det - det_ref
 SMOOTHING_S = 10e-9                              # many RF periods, short beside the detector's time constant

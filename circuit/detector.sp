@@ -30,18 +30,18 @@ XChold_in in_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * MIM-only divider of about 0.09 brings the mix swing near the pad follower's at 17.5 dB of gain
 XCtop mix g_mix sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
 XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
-XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=64
+XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=6.4 ; 6 kohm: Cbot shunts the RF anyway, and a low source keeps the slow drift of the mix DC off the gate
 XMf_mix vdd g_mix mix_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMs_mix mix_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
 XChold_mix mix_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * IDLE FOLLOWER
+* Its output drives only the reference path's amplifier and the buffer, not a pin.
 XCidle g_idle vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XRidle vfb g_idle vss sky130_fd_pr__res_high_po w=0.35 l=64
-XMf_ref vdd g_idle det_ref vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMs_ref det_ref vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
-XChold_ref det_ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMoff_ref det_ref test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMf_ref vdd g_idle ref_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMs_ref ref_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XChold_ref ref_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * AMPLIFIER BIAS
 * From vbn, not from the replica: with the CW source on, M1's gate rectifies and
@@ -55,15 +55,15 @@ XMab_p pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd
 XMab_off pb test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AMPLIFIER, MIX PATH
-* gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
-XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
+* gain 1 + 40 units over 1 unit from ref_buf, the buffered idle follower, so only resistor ratios set it
+XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
 XAmix_inn d1_mix fb_mix tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAmix_inp o1_mix mix_f tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
-XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAmix_cs det o1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
-XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 63 uA at tt, so the pin's 10 pF sits above the loop's crossover
-XAmix_cc o1_mix det sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
+XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAmix_cs det o1_mix vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
+XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
+XAmix_cc o1_mix det sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
 XAmix_r1 fb_mix ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAmix_r2_1 fb_mix rmix1 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAmix_r2_2 rmix1 rmix2 vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -107,15 +107,15 @@ XAmix_r2_39 rmix38 rmix39 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAmix_r2_40 rmix39 det vss sky130_fd_pr__res_high_po w=0.35 l=18
 
 * AMPLIFIER, IN PATH
-* gain 1 + 40 units over 1 unit from the buffered det_ref, so only resistor ratios set it
-XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
+* gain 1 + 40 units over 1 unit from ref_buf, the buffered idle follower, so only resistor ratios set it
+XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
 XAin_inn d1_in fb_in tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAin_inp o1_in in_f tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
-XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAin_cs det_in o1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; eight times the load mirror's W at its L and current density
-XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 63 uA at tt, so the pin's 10 pF sits above the loop's crossover
-XAin_cc o1_in det_in sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 ; 0.2 pF Miller
+XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAin_cs det_in o1_in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
+XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
+XAin_cc o1_in det_in sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
 XAin_r1 fb_in ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_r2_1 fb_in rin1 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_r2_2 rin1 rin2 vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -158,12 +158,66 @@ XAin_r2_38 rin37 rin38 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_r2_39 rin38 rin39 vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_r2_40 rin39 det_in vss sky130_fd_pr__res_high_po w=0.35 l=18
 
+* AMPLIFIER, REFERENCE PATH
+* The same amplifier on the idle follower drives det_ref, so the three pins settle
+* alike and the meter's differences carry no tail of their reference.
+* gain 1 + 40 units over 1 unit from ref_buf, the buffered idle follower, so only resistor ratios set it
+XAr_tail tail_r pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
+XAr_inn d1_r fb_r tail_r vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
+XAr_inp o1_r ref_f tail_r vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
+XAr_ld1 d1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAr_ld2 o1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAr_cs det_ref o1_r vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
+XAr_src det_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
+XAr_cc o1_r det_ref sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
+XAr_r1 fb_r ref_buf vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_1 fb_r rr1 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_2 rr1 rr2 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_3 rr2 rr3 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_4 rr3 rr4 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_5 rr4 rr5 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_6 rr5 rr6 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_7 rr6 rr7 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_8 rr7 rr8 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_9 rr8 rr9 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_10 rr9 rr10 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_11 rr10 rr11 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_12 rr11 rr12 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_13 rr12 rr13 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_14 rr13 rr14 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_15 rr14 rr15 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_16 rr15 rr16 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_17 rr16 rr17 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_18 rr17 rr18 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_19 rr18 rr19 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_20 rr19 rr20 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_21 rr20 rr21 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_22 rr21 rr22 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_23 rr22 rr23 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_24 rr23 rr24 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_25 rr24 rr25 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_26 rr25 rr26 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_27 rr26 rr27 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_28 rr27 rr28 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_29 rr28 rr29 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_30 rr29 rr30 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_31 rr30 rr31 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_32 rr31 rr32 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_33 rr32 rr33 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_34 rr33 rr34 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_35 rr34 rr35 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_36 rr35 rr36 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_37 rr36 rr37 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_38 rr37 rr38 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_39 rr38 rr39 vss sky130_fd_pr__res_high_po w=0.35 l=18
+XAr_r2_40 rr39 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=18
+
 * REFERENCE BUFFER
-* A unity-gain copy of det_ref takes the two gain networks' current, which on
-* the idle follower itself would move det_ref with the other two readings.
+* A unity-gain copy of the idle follower takes the three gain networks' current,
+* which on the follower itself would move its output with the readings.
 XAref_tail tail_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
 XAref_inn d1_ref ref_buf tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XAref_inp o1_ref det_ref tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
+XAref_inp o1_ref ref_f tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
 XAref_ld1 d1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAref_ld2 o1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAref_cs ref_buf o1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
@@ -173,6 +227,7 @@ XAref_cc o1_ref ref_buf sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * OUTPUTS HELD AT VSS IN NORMAL MODE
 XMoff_det det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMoff_det_in det_in test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMoff_det_ref det_ref test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * WIRE ESTIMATES
 Cw_g_in g_in vss 3f
@@ -180,6 +235,7 @@ Cw_g_mix g_mix vss 3f
 Cw_g_idle g_idle vss 3f
 Cw_in_f in_f vss 5f
 Cw_mix_f mix_f vss 5f
+Cw_ref_f ref_f vss 5f
 Cw_det det vss 10f
 Cw_det_in det_in vss 10f
 Cw_det_ref det_ref vss 10f

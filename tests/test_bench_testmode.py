@@ -3,6 +3,8 @@ import pytest
 
 from benches import testmode_post as testmode
 
+END_S = testmode.ON_WINDOWS[-1][1]                # the bench's run length
+
 
 def test_meter_rounds_to_its_resolution():
     assert testmode.METER_RESOLUTION_V == pytest.approx(0.1e-3)
@@ -31,7 +33,7 @@ def test_estimate_adds_the_calibrated_offset():
 
 
 def test_change_uses_det_ref_and_both_windows():
-    time = np.linspace(0, 1.42e-6, 14201)
+    time = np.linspace(0, END_S, 5001)
     on = time >= testmode.STEP_S + 1e-9
     vectors = {
         "v(det)": 0.575 + 6e-3 * on,
@@ -52,12 +54,12 @@ def test_window_outside_the_run_fails():
 
 
 def first_order(tau, ripple=0.0):
-    time = np.linspace(0, 1.42e-6, 71001)
+    time = np.linspace(0, END_S, 50001)
     rise = np.where(time >= testmode.STEP_S, 1 - np.exp(-(time - testmode.STEP_S) / tau), 0.0)
     return time, 5e-3 * rise + ripple * np.sin(2 * np.pi * 2.45e9 * time)
 
 
-@pytest.mark.parametrize("tau", [50e-9, 100e-9, 200e-9])
+@pytest.mark.parametrize("tau", [20e-9, 40e-9, 60e-9])
 def test_time_constant_of_a_first_order_step(tau):
     time, volts = first_order(tau, ripple=2e-3)
     found = testmode.time_constant(time, volts, testmode.STEP_S, testmode.ON_WINDOWS[1])
@@ -65,26 +67,26 @@ def test_time_constant_of_a_first_order_step(tau):
 
 
 def test_time_constant_of_a_falling_step():
-    time, volts = first_order(100e-9)
+    time, volts = first_order(40e-9)
     found = testmode.time_constant(time, -volts, testmode.STEP_S, testmode.ON_WINDOWS[1])
-    assert found == pytest.approx(100e-9, rel=0.08)
+    assert found == pytest.approx(40e-9, rel=0.08)
 
 
 def test_overshoot_of_a_second_order_step():
-    time = np.linspace(0, 1.42e-6, 71001)
+    time = np.linspace(0, END_S, 50001)
     after = np.clip(time - testmode.STEP_S, 0, None)
-    zeta, omega = 0.5, 2 * np.pi * 5e6
+    zeta, omega = 0.5, 2 * np.pi * 10e6
     damped = omega * np.sqrt(1 - zeta**2)
     rise = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / np.sqrt(1 - zeta**2) * np.sin(damped * after))
     expected = np.exp(-zeta * np.pi / np.sqrt(1 - zeta**2))
     found = testmode.overshoot(time, 5e-3 * rise, testmode.STEP_S, testmode.ON_WINDOWS[1])
     assert found == pytest.approx(expected, abs=0.01)
-    time, volts = first_order(100e-9)
+    time, volts = first_order(40e-9)
     assert testmode.overshoot(time, volts, testmode.STEP_S, testmode.ON_WINDOWS[1]) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_a_reading_that_never_moves_fails():
-    time = np.linspace(0, 1.42e-6, 1421)
+    time = np.linspace(0, END_S, 501)
     with pytest.raises(SystemExit):
         testmode.time_constant(time, np.zeros(time.size), testmode.STEP_S, testmode.ON_WINDOWS[1])
 

@@ -54,16 +54,18 @@ Before layout, on the schematic at tt and ss_hot, the gain was 18.9 and 18.9 dB 
 
 ### Corner crossings
 
-Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), before the ground tie of stage 2 was drawn; these runs were not made again after it:
+Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), after the ground tie of stage 2 and the detector's redesign; the testmode rows were run again with the final reading windows (`signoff sim build/crossings/crossings.toml testmode --corner ss_cold_low_rc,ff_hot_high_rc`):
 
 | bench | ss, -40 C, 1.62 V, low R and C | ff, 105 C, 1.62 V, high R and C |
 |---|---|---|
-| ac: S11, gain, edge gain (dB), mu | -14.1, 17.0, 16.0, 1.38 | -13.0, 17.2, 15.1, 1.37 |
-| noise: NF (dB) | 2.75 | 4.07 |
-| p1db: IP1dB (dBm) | -20.7 | -17.9 |
+| ac: S11, gain, edge gain (dB), mu | -21.1, 17.2, 15.9, 1.38 | -15.6, 17.2, 14.5, 1.37 |
+| noise: NF (dB) | 2.62 | 4.03 |
+| p1db: IP1dB (dBm) | -20.8 | -18.0 |
 | trim: code, core current (mA), vbp (V) | 19, 3.98, 0.65 | 15, 4.02, 0.95 |
 | step: settling (ns), late cmp edges | 73, 0 | 131, 0 |
-| testmode: smallest change (mV), error (dB) | 4.3, 0.77 | time constant 192 ns, longer than the first window allowed; the bench now reads later |
+| testmode: time constant (ns), windows open after (time constants), smallest change (mV), error (dB) | 34, 10.3, 4.5, 0.35 | 63, 5.6, 5.0, 0.50 |
+
+Every locked row of these benches holds at both crossings. The IP1dB margin (-19 dBm, a stretch row) is missed at the cold one.
 
 At the two ends of the trim range (ss, 105 C, 1.62 V, low R and C; ff, -40 C, 1.98 V, high R and C) the search ends at codes 24 and 9, leaving four codes or more to either end.
 
