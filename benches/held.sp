@@ -7,6 +7,9 @@
 Vport1 port1 0 dc 0 ac 1
 Rport1 port1 rf_in 50 noisy=0
 
+* ngspice's .noise needs SPARSE 1.3, not the configuration's KLU
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

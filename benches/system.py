@@ -11,8 +11,8 @@ from pathlib import Path
 import rf
 
 FREQUENCY = 2.45e9
-WINDOWS = ((7.30e-6, 7.35e-6), (7.40e-6, 7.45e-6))  # after the bias has settled from the RF step at 7.2 us
-START_S = 2.0e-6
+WINDOWS = ((6.60e-6, 6.65e-6), (6.70e-6, 6.75e-6))  # after the bias has settled from the RF step at 6.5 us
+START_S = 1.3e-6
 DISABLE_S = 100e-9  # the disabled comparator pulls cmp low within this of trim_done
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted|timestep too small")
 

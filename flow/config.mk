@@ -12,7 +12,8 @@ export SYNTH_HDL_FRONTEND := slang
 
 # CORNERS
 export CORNERS := slow fast
-export SLOW_LIB_FILES := $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+# The macro runs up to 105 C, so the flow repairs at the hot slow library.
+export SLOW_LIB_FILES := $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES := $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN

@@ -59,11 +59,15 @@ corner_slack() {
   eval "setup_$1=\$setup hold_$1=\$hold"
 }
 
-corner_slack slow sky130_fd_sc_hd__ss_n40C_1v60.lib
+# The slow corner is the hot slow library; the cold slow one is printed beside it.
+corner_slack slow sky130_fd_sc_hd__ss_100C_1v60.lib
+corner_slack slow_cold sky130_fd_sc_hd__ss_n40C_1v60.lib
 corner_slack fast sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 echo "violations = $violations"
 echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
+echo "setup_slack_slow_cold_ns = $setup_slow_cold"
+echo "hold_slack_slow_cold_ns = $hold_slow_cold"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"

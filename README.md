@@ -19,7 +19,7 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match,
                                      +--> M_B diode (16 x M_A) over R_S
  bias (own branch) --> comparator (va, vb, cmp_en) --> cmp
  trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done, cmp_en
- test_en --> detector: pad, mix and idle followers, two gain-41 amplifiers --> det_in, det, det_ref
+ test_en --> detector: pad, mix and idle followers, three gain-41 amplifiers --> det_in, det, det_ref
 ```
 
 ## Results
