@@ -28,29 +28,42 @@ The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -18.9 | -17.7 | -15.1 | -16.9 |
-| gain at 2.45 GHz (dB) | at least 13 | 17.8 | 17.9 | 18.7 | 17.4 |
-| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.9 | 15.7 | 16.3 | 16.0 |
-| NF at 2.45 GHz (dB) | at most 5.0 | 3.10 | 4.00 | 2.80 | 2.43 |
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -19.2 | -17.3 | -15.4 | -17.1 |
+| gain at 2.45 GHz (dB) | at least 13 | 17.8 | 18.2 | 18.7 | 17.4 |
+| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.9 | 16.0 | 16.3 | 16.0 |
+| NF at 2.45 GHz (dB) | at most 5.0 | 3.10 | 4.01 | 2.78 | 2.43 |
 | mu, 0.1 to 10 GHz | above 1 | 1.36 | 1.29 | 1.33 | 1.50 |
-| IP1dB (dBm) | at least -22 | -19.4 | -21.1 | -20.3 | -19.6 |
-| test-mode gain error (dB) | at most 2 | 0.04 | 0.39 | 0.23 | 0.44 |
-| smallest test-mode change (mV) | at least 3 | 4.9 | 4.4 | 5.2 | 4.4 |
-| test-mode ratio drift between windows (dB) | at most 0.05 | 0.011 | 0.041 | 0.029 | 0.001 |
-| detector time constant (ns); windows open after (time constants) | at least 5 | 137; 7.3 | 172; 5.8 | 123; 8.1 | 104; 9.6 |
-| supply current (mA), test mode; normal mode | at most 12 | 9.40; 8.92 | | | |
-| trim code | 3 to 28 | 16 | 16 | 11 | 15 |
-| core current after trim (mA) | reported | 4.21 | 4.53 | 2.86 | 3.60 |
+| IP1dB (dBm) | at least -22 | -19.4 | -20.7 | -20.3 | -19.5 |
+| test-mode gain error (dB) | at most 2 | 0.02 | 0.44 | 0.21 | 0.32 |
+| smallest test-mode change (mV) | at least 3 | 4.9 | 4.1 | 5.1 | 4.6 |
+| test-mode ratio drift between windows (dB) | at most 0.05 | 0.006 | 0.010 | 0.011 | 0.003 |
+| detector time constant (ns); windows open after (time constants) | at least 5 | 43; 8.1 | 58; 6.0 | 41; 8.5 | 34; 10.3 |
+| supply current (mA), test mode; normal mode | at most 12 | 10.13; 8.92 | | | |
+| trim code | 3 to 28 | 16 | 15 | 11 | 15 |
+| core current after trim (mA) | reported | 4.21 | 4.37 | 2.86 | 3.60 |
 | vbp (V) | printed | 0.97 | 0.79 | 0.65 | 1.17 |
-| settling of va - vb after a code step (ns) | at most 400 | 141 | 141 | 65 | 159 |
+| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 159 |
 | cmp edges later than 400 ns after the step | 0 | 0 | 0 | 0 | 0 |
-| code held from the other end of the range: S11 (dB), NF (dB), IP1dB (dBm) | -8, 5.0, -22 | -17.2, 2.53, -19.8 | -16.1, 2.56, -21.1 | -15.1, 4.25, -19.4 | -18.3, 3.82, -17.5 |
+| code held from the other end of the range: S11 (dB), NF (dB), IP1dB (dBm) | -8, 5.0, -22 | -17.4, 2.52, -19.8 | -16.0, 2.59, -20.9 | -15.5, 4.24, -19.4 | -18.3, 3.82, -17.4 |
+| whole macro with the controller: code, gain (dB), drift between windows (dB) | search code, 13, 0.05 | 16, 17.68, 0.005 | 15, 17.98, 0.003 | 11, 18.58, 0.003 | 15, 17.32, 0.0003 |
 
-Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.93 dB, the code from 15 to 17, and the test-mode error stays at 0.19 dB or less with changes of 4.8 mV or more. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.00 dB and held NF at most 4.25 dB (4.5, met), IP1dB -19.4 to -21.1 dBm against -19 dBm (missed at every corner; printed as a stretch row).
+Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.94 dB, the code from 15 to 17 (sigma 0.70 LSB), and the test-mode error stays at 0.17 dB or less. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.01 dB and held NF at most 4.24 dB (4.5, met), IP1dB -19.4 to -20.7 dBm against -19 dBm (missed at every corner; printed as a stretch row).
 
-The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz), from the next whole run after its time budget was raised from 10 to 40 minutes a run: code 16, 16, 11 and 15, each equal to the operating-point search, trim_done at 7.05 us, no cmp edge after trim_done, gain 17.68, 17.99, 18.59 and 17.33 dB, and 0.002, 0.005, 0.003 and 0.0004 dB between its two windows. That whole `.ci/run` on a clean clone took 69 minutes on 8 cores, over the 30-minute aim; see `doc/notes/detector-settling.md`.
+The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, and shows no cmp edge after it. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.19 and 0.64 ns with the hot slow library (ss_100C_1v60), 8.89 and 0.65 ns with the cold slow one (ss_n40C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone took 26 minutes on 8 cores; before the detector's redesign it took 62 to 69 (`doc/notes/detector-settling.md`).
 
-Before layout, on the schematic at tt and ss_hot, the gain was 18.9 and 18.9 dB and the NF 2.97 and 3.87 dB (`signoff sim signoff/lna.toml ac noise --schematic`, before the ground tie of stage 2). The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
+The same rows on the schematic, with estimated wire loads in place of the extracted cells (`signoff sim signoff/lna.toml ac noise p1db testmode --schematic --corner tt,ss_hot,ss_cold,ff_cold`, same commit; the test-mode error uses the calibration taken on the extracted core, so its schematic figures show how far the schematic's ratio lies from it):
+
+| row (schematic) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S11 (dB) | -19.7 | -16.8 | -15.6 | -19.2 |
+| gain, at 2.2 and 2.7 GHz (dB) | 19.3, 17.6 | 19.7, 17.9 | 20.4, 18.2 | 18.7, 17.6 |
+| NF (dB) | 2.82 | 3.60 | 2.48 | 2.23 |
+| mu | 1.36 | 1.30 | 1.34 | 1.51 |
+| IP1dB (dBm) | -20.7 | -21.9 | -21.5 | -21.1 |
+| test-mode error (dB), smallest change (mV) | 0.61, 4.8 | 0.07, 5.0 | 0.07, 5.8 | 1.64, 4.1 |
+| trim code | 16 | 15 | 11 | 16 |
+
+The extracted core has 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz. The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
 
 ### Corner crossings
 

@@ -37,3 +37,7 @@ Three things set the length, each seen in the schematic testmode run at tt with 
 On the extracted core (`signoff sim signoff/lna.toml testmode --corner C`, with the first try's windows and before the calibration was made again) the time constant is 43, 58, 41 and 34 ns at tt, ss_hot, ss_cold and ff_cold, the ratio moves by at most 0.012 dB between windows, the smallest change is 4.1 mV, and one run took about 10.5 minutes with six runs side by side, against about 25 before. With the final windows the windows open after 8.1 time constants at tt and 6.0 at ss_hot. Trying 40 ps for the largest step in place of 20 ps (schematic, tt) gave the same number of time points: the step is set by the error control, not by the limit.
 
 The cost is the detector's current: about 1.0 mA in test mode, against the plan's 0.3 mA, still inside the 12 mA supply row. The detector is a schematic with wire estimates; it is not drawn.
+
+## Result
+
+The whole `.ci/run` on a clean clone of the commit with these changes (and the noise benches put back on SPARSE, the whole-macro bench's search started at 1.3 us) passed in 1569 s, 26 minutes, on 8 cores, against 62 to 69 minutes before. The run before it failed only because `.noise` does not run under KLU.
