@@ -1,9 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps check-generated check-calibration test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system clean
 
-all: rtl layout check-generated
+all: rtl layout model check-generated
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -20,6 +20,13 @@ dac:
 
 steps:
 	$(PYTHON) benches/steps.py
+
+# Every ngspice run of signoff/lna.toml loads the compiled model.
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # The committed tables, match, coils, DAC array and input steps must equal what
 # their generators give now.

@@ -1,0 +1,74 @@
+* model_transistor: match, noise, gain at three codes and output impedance for the model fit
+.include benches/fixtures/rig.sp
+
+* PORT 1 AT THE PAD
+* The source resistor is noiseless and the fit adds it at 290 K, as in the noise bench.
+Vport1 port1 0 dc 0 ac 1
+Rport1 port1 rf_in 50 noisy=0
+
+* PORT 2 AT MIX, CONNECTED ONLY FOR THE OUTPUT IMPEDANCE
+Vport2 port2 0 dc 0 ac 0
+Rport2 port2 mix 1e12
+
+* PROBE OF THE MIXER LOAD
+Iprobe 0 mixer_in dc 0 ac 0
+
+* KLU gives wrong .noise results, so this deck keeps SPARSE 1.3
+.options sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+.include benches/trim_search.inc
+
+* MATCH AND GAIN, MIXER IN PLACE
+ac lin 46 2.0e9 2.9e9
+wrdata model_match.txt v(rf_in) v(res2) v(xdut.out1) v(mix)
+
+noise v(mix) vport1 lin 19 2.0e9 2.9e9 1
+setplot previous
+wrdata model_noise.txt all
+
+* GAIN FOUR CODES EITHER SIDE OF THE TRIM, THEN AT THE TRIM AGAIN
+foreach offset -4 4 0
+  let step_code = $trim_code + $offset
+  if step_code < 0
+    let step_code = 0
+  end
+  if step_code > 31
+    let step_code = 31
+  end
+  let rest = step_code
+  set weight = 16
+  foreach bit 4 3 2 1 0
+    if rest >= $weight
+      alter @vcode$bit[dc] = $trim_supply
+      let rest = rest - $weight
+    else
+      alter @vcode$bit[dc] = 0
+    end
+    let half = $weight / 2
+    set weight = "$&half"
+  end
+  echo "model code$offset = $&step_code"
+  ac lin 3 2.44e9 2.46e9
+  wrdata model_code{$offset}.txt v(rf_in) v(mix)
+end
+
+* OUTPUT IMPEDANCE, MIXER REMOVED, PAD AT 50 OHM
+alter @rmixer_link[resistance] = 1e12
+alter @rport2[resistance] = 50
+alter @vport1[acmag] = 0
+alter @vport2[acmag] = 1
+ac lin 46 2.0e9 2.9e9
+wrdata model_output.txt v(rf_in) v(mix)
+
+* MIXER LOAD ALONE
+alter @vport2[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 46 2.0e9 2.9e9
+wrdata model_load.txt v(mixer_in)
+.endc
+.end

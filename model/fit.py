@@ -1,0 +1,464 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares, nnls
+
+from rf import BOLTZMANN, T0, MeasurementError, emf_amplitude
+
+SOURCE_OHM = 50.0
+CENTRE = 2.45e9
+NOISE_BAND = (2.2e9, 2.7e9)
+ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cgs", "ls", "gm",
+         "code", "base_units", "gm_exponent", "rl", "cl", "g2", "vlim", "rout", "cout", "co",
+         "noise_voltage", "noise_current")
+UNITS = {"cin": "F", "c01": "F", "l1": "H", "c1": "F", "r1": "ohm", "c12": "F", "l2": "H", "c2": "F",
+         "r2": "ohm", "c23": "F", "rb": "ohm", "cgs": "F", "ls": "H", "gm": "S", "code": "",
+         "base_units": "LSB", "gm_exponent": "", "rl": "ohm", "cl": "F", "g2": "S", "vlim": "V",
+         "rout": "ohm", "cout": "F", "co": "F", "noise_voltage": "V/rtHz", "noise_current": "A/rtHz"}
+
+# FIXED BY THE CIRCUIT
+# The bench replaces the coils with those of coils.inc. C23, R_B, R_L and Co stay
+# at their drawn values. r1 is the loss of L1 alone: left free, the fit of the
+# extracted core moved all of the match loss into r2 and left r1 near 1e10 ohm.
+COIL_Q = 30.0
+FIXED = {"l1": 2.70e-9, "l2": 2.575e-9, "ls": 0.9e-9, "c23": 8.32e-12, "rb": 20e3, "base_units": 8.0,
+         "rl": 170.0, "co": 10.19e-12}
+
+# FRONT END, FITTED TOGETHER
+# The starting point is the drawn circuit: C01, Cr1 and C12 with the pads, Cr2
+# with its pad, L2's loss at Q = 30, M1 at 64 mS and 0.66 pF.
+FRONT_END = ("cin", "c01", "c1", "c12", "c2", "r2", "cgs", "gm", "cl")
+START = {"cin": 150e-15, "c01": 1.32e-12, "c1": 0.37e-12, "c12": 0.62e-12,
+         "c2": 0.21e-12, "r2": 1.2e3, "cgs": 0.66e-12, "gm": 64e-3, "cl": 0.2e-12}
+# The schematic at tt leaves 0.04 on S11 and 0.03 neper on the transfers; a
+# swapped sign leaves pi.
+FRONT_END_LIMITS = {"S11": 0.15, "res2 over the pad": 0.25, "out1 over res2": 0.25}
+LSQ_OPTIONS = {"method": "trf", "xtol": 1e-12, "ftol": 1e-12, "gtol": 1e-12, "max_nfev": 5000}
+
+# NODES OF THE FRONT END, AND THOSE READ FROM THE TRANSISTORS
+PAD, RES1, RES2, GATE, SRC, OUT1 = range(6)
+NODES = ("rf_in", "res2", "out1", "mix")
+
+
+class FitError(MeasurementError):
+    """Raised when the transistor data cannot give a model."""
+
+
+# INPUT CHECKS
+def _array(name, values, complex_ok=True):
+    try:
+        values = np.asarray(values, dtype=complex if complex_ok else float)
+    except (TypeError, ValueError):
+        raise FitError(f"{name} is not numeric") from None
+    if values.ndim != 1 or values.size == 0:
+        raise FitError(f"{name} must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds NaN or infinity")
+    return values
+
+
+def _frequencies(freq, **arrays):
+    freq = _array("frequency", freq, complex_ok=False)
+    if freq[0] <= 0.0 or np.any(np.diff(freq) <= 0.0):
+        raise FitError("frequencies must be positive and ascending")
+    for name, values in arrays.items():
+        if np.shape(values) != freq.shape:
+            raise FitError(f"{name} has {np.size(values)} points for {freq.size} frequencies")
+    return freq
+
+
+def _covers(freq, low, high, what):
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise FitError(f"{what} needs data from {low / 1e9:g} to {high / 1e9:g} GHz, "
+                       f"got {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz")
+
+
+def _at(freq, values, f0):
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        return complex(np.interp(f0, freq, values.real), np.interp(f0, freq, values.imag))
+    return float(np.interp(f0, freq, values))
+
+
+def db(values):
+    return 20.0 * np.log10(np.abs(values))
+
+
+def coil_resistance(inductance):
+    """Parallel loss resistance at the centre of a board coil."""
+    return COIL_Q * 2 * np.pi * CENTRE * inductance
+
+
+# SMALL-SIGNAL EQUATIONS OF model/lna.va
+def gm_at_code(params, code):
+    scale = (code + params["base_units"]) / (16.0 + params["base_units"])
+    return params["gm"] * scale ** params["gm_exponent"]
+
+
+def front_end_matrix(params, freq, code):
+    """Nodal matrix of the match and first stage, source resistor on the pad."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    p = params
+    y = np.zeros((s.size, 6, 6), dtype=complex)
+
+    def shunt(node, admittance):
+        y[:, node, node] += admittance
+
+    def series(a, b, admittance):
+        y[:, a, a] += admittance
+        y[:, b, b] += admittance
+        y[:, a, b] -= admittance
+        y[:, b, a] -= admittance
+
+    shunt(PAD, 1.0 / SOURCE_OHM + s * p["cin"])
+    series(PAD, RES1, s * p["c01"])
+    shunt(RES1, s * p["c1"] + 1.0 / (s * p["l1"]) + 1.0 / p["r1"])
+    series(RES1, RES2, s * p["c12"])
+    shunt(RES2, s * p["c2"] + 1.0 / (s * p["l2"]) + 1.0 / p["r2"])
+    series(RES2, GATE, s * p["c23"])
+    shunt(GATE, 1.0 / p["rb"])
+    series(GATE, SRC, s * p["cgs"])
+    shunt(SRC, 1.0 / (s * p["ls"]))
+    gm = gm_at_code(p, code)
+    y[:, OUT1, GATE] += gm
+    y[:, OUT1, SRC] -= gm
+    y[:, SRC, GATE] -= gm
+    y[:, SRC, SRC] += gm
+    shunt(OUT1, 1.0 / p["rl"] + s * p["cl"])
+    return y
+
+
+def front_end(params, freq, code):
+    """Node voltages for 1 V of source EMF (column 0) and for 1 A into out1 (1),
+    res2 (2) and res1 (3)."""
+    y = front_end_matrix(params, freq, code)
+    drive = np.zeros((len(freq), 6, 4), dtype=complex)
+    drive[:, PAD, 0] = 1.0 / SOURCE_OHM
+    drive[:, OUT1, 1] = 1.0
+    drive[:, RES2, 2] = 1.0
+    drive[:, RES1, 3] = 1.0
+    return np.linalg.solve(y, drive)
+
+
+def s11(params, freq, code):
+    return 2.0 * front_end(params, freq, code)[:, PAD, 0] - 1.0
+
+
+def out_per_out1(params, freq, load):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    series = 1.0 / (s * params["co"]) + np.asarray(load)
+    drain = 1.0 / (1.0 / params["rout"] + s * params["cout"] + 1.0 / series)
+    return -params["g2"] * drain * load / series
+
+
+def output_impedance(params, freq):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return 1.0 / (1.0 / params["rout"] + s * params["cout"]) + 1.0 / (s * params["co"])
+
+
+def gain(params, freq, load, code):
+    """Pad-to-out voltage ratio into the load impedance."""
+    nodes = front_end(params, freq, code)[:, :, 0]
+    return nodes[:, OUT1] / nodes[:, PAD] * out_per_out1(params, freq, load)
+
+
+# OUTPUT IMPEDANCE
+def fit_output(freq, zout, co=FIXED["co"]):
+    """rout and cout behind the fixed Co, from the macro's output impedance at the centre."""
+    freq = _frequencies(freq, zout=zout)
+    zout = _array("output impedance", zout)
+    _covers(freq, CENTRE, CENTRE, "the output fit")
+    at_centre = _at(freq, zout, CENTRE)
+    parallel = 1.0 / (at_centre - 1.0 / (2j * np.pi * CENTRE * co))
+    if parallel.real <= 0.0:
+        raise FitError(f"output impedance {at_centre:.1f} ohm has no positive resistance behind Co")
+    return {"rout": 1.0 / parallel.real, "cout": max(parallel.imag, 0.0) / (2 * np.pi * CENTRE)}
+
+
+# MATCH AND FIRST STAGE
+def _log_ratio(model, data):
+    ratio = np.log(model / data)
+    return np.concatenate([ratio.real, ratio.imag])
+
+
+def _chain(pad, res2, out1):
+    """The transfers that the front end is fitted on, stage by stage."""
+    return res2 / pad, out1 / res2
+
+
+def fit_front_end(freq, nodes, code, fixed):
+    """Match, Cgs, gm at the trimmed code and the out1 pole.
+
+    nodes holds the complex voltages of NODES for 1 V of source EMF. fixed holds
+    the coils, r1, C23, rb and rl. gm comes back as the gm at the trimmed code.
+    """
+    freq = _frequencies(freq, **{name: nodes.get(name, ()) for name in NODES[:-1]})
+    data = [_array(name, nodes[name]) for name in NODES[:-1]]
+    s11_data = 2.0 * data[0] - 1.0
+    if np.any(np.abs(s11_data) > 1.0 + 1e-6):
+        raise FitError("|S11| above 1: the port data are not from a passive input")
+    chain = _chain(*data)
+    if any(np.any(~np.isfinite(part) | (part == 0)) for part in chain):
+        raise FitError("a node voltage of the transistor data is zero")
+    base = dict(fixed, gm_exponent=0.0)
+
+    def unpack(x):
+        params = dict(base)
+        for name, value in zip(FRONT_END, x):
+            params[name] = START[name] * math.exp(value)
+        return params
+
+    def residual(x):
+        model = front_end(unpack(x), freq, code)[:, :, 0]
+        mismatch = 2.0 * model[:, PAD] - 1.0 - s11_data
+        parts = _chain(model[:, PAD], model[:, RES2], model[:, OUT1])
+        return np.concatenate([mismatch.real, mismatch.imag]
+                              + [_log_ratio(part, target) for part, target in zip(parts, chain)])
+
+    solution = least_squares(residual, np.zeros(len(FRONT_END)), **LSQ_OPTIONS)
+    if not solution.success:
+        raise FitError(f"front-end fit did not converge: {solution.message}")
+
+    # RMS misfit of each complex quantity, against its limit
+    count = freq.size
+    for index, (name, limit) in enumerate(FRONT_END_LIMITS.items()):
+        part = solution.fun[2 * count * index:2 * count * (index + 1)]
+        misfit = math.sqrt(2.0 * np.mean(part ** 2))
+        if misfit > limit:
+            raise FitError(f"the model cannot follow {name} of the transistor data "
+                           f"(RMS misfit {misfit:.3f}, limit {limit})")
+    params = unpack(solution.x)
+    return {name: params[name] for name in FRONT_END}
+
+
+# TRIM CODE
+def fit_code(params, codes, gains_db, trimmed, load):
+    """gm_exponent from the centre gain at codes around the trimmed one, gm held at the trim."""
+    codes = _array("codes", codes, complex_ok=False)
+    gains_db = _array("code gains", gains_db, complex_ok=False)
+    if codes.shape != gains_db.shape:
+        raise FitError("one gain is needed for every code")
+    if trimmed not in codes:
+        raise FitError(f"no gain at the trimmed code {trimmed}")
+    if np.any(codes < 0) or np.any(codes > 31) or np.any(codes != np.round(codes)):
+        raise FitError("codes must be integers from 0 to 31")
+    others = codes != trimmed
+    if not others.any():
+        raise FitError("the code fit needs a gain at a second code")
+    change = gains_db[others] - gains_db[~others][0]
+    load = np.array([load])
+
+    def with_exponent(exponent):
+        scale = (trimmed + params["base_units"]) / (16.0 + params["base_units"])
+        return dict(params, gm_exponent=exponent, gm=params["gm"] / scale ** exponent)
+
+    def residual(x):
+        model = with_exponent(x[0])
+        centre = db(gain(model, [CENTRE], load, trimmed))[0]
+        return [db(gain(model, [CENTRE], load, int(code)))[0] - centre - target
+                for code, target in zip(codes[others], change)]
+
+    # Where the gain falls as the current rises (cascode headroom at ss_hot), the
+    # exponent stops at 0 and the bench's code_gain_error_db shows the misfit.
+    solution = least_squares(residual, [0.7], bounds=([0.0], [2.0]), **LSQ_OPTIONS)
+    if not solution.success:
+        raise FitError(f"gm exponent fit did not converge: {solution.message}")
+    return with_exponent(float(solution.x[0]))
+
+
+# STAGE 2
+def fit_stage2(params, freq, gain_data, load, code):
+    """g2 that puts the model's centre gain at the transistor's."""
+    freq = _frequencies(freq, gain=gain_data, load=load)
+    gain_data = _array("gain", gain_data)
+    load = _array("load", load)
+    _covers(freq, CENTRE, CENTRE, "the stage-2 fit")
+    if np.any(load.real <= 0.0):
+        raise FitError("the load impedance has no positive real part")
+    unit = abs(gain(dict(params, g2=1.0), [CENTRE], [_at(freq, load, CENTRE)], code)[0])
+    return abs(_at(freq, gain_data, CENTRE)) / unit
+
+
+# NOISE
+def _noise_terms(params, freq, code, temperature):
+    nodes = front_end(params, freq, code)[:, OUT1, :]
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHM * np.abs(nodes[:, 0]) ** 2
+    loss = 4 * BOLTZMANN * temperature / params["r1"] * np.abs(nodes[:, 3]) ** 2
+    voltage = gm_at_code(params, code) ** 2 * np.abs(nodes[:, 1]) ** 2
+    return source, voltage, np.abs(nodes[:, 2]) ** 2, loss
+
+
+def fit_noise(params, freq, factor, fixed_factor, code, temperature, band=NOISE_BAND):
+    """noise_voltage and noise_current from the noise factor over the band.
+
+    noise_voltage stands for the noise of M1's drain, the cascode, R_L and stage 2,
+    referred to the gate by gm; noise_current for that of the coils and the match.
+
+    fixed_factor is the part of F - 1 that the model's deck makes outside the
+    model (the mixer fixture), taken from the transistor run. r1 adds its thermal
+    noise at the run's temperature.
+    """
+    freq = _frequencies(freq, factor=factor, fixed=fixed_factor)
+    factor = _array("noise factor", factor, complex_ok=False)
+    fixed_factor = _array("fixed noise factor", fixed_factor, complex_ok=False)
+    _covers(freq, *band, "the noise fit")
+    if np.any(factor < 1.0):
+        raise FitError("a noise factor is below 1")
+    if not temperature > 0.0:
+        raise FitError(f"temperature {temperature!r} K is not positive")
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    freq, factor, fixed_factor = freq[inside], factor[inside], fixed_factor[inside]
+
+    source, voltage, current, loss = _noise_terms(params, freq, code, temperature)
+    target = factor - 1.0 - fixed_factor - loss / source
+    basis = np.column_stack([voltage / source, current / source])
+
+    # Rows are relative, so every frequency counts about alike in dB.
+    weight = 1.0 / (factor - 1.0)
+    scale = basis.max(axis=0)
+    powers, _ = nnls(basis * weight[:, None] / scale, target * weight)
+    powers = powers / scale
+    return {"noise_voltage": math.sqrt(powers[0]), "noise_current": math.sqrt(powers[1])}
+
+
+def noise_factor(params, freq, fixed_factor, code, temperature):
+    source, voltage, current, loss = _noise_terms(params, freq, code, temperature)
+    added = params["noise_voltage"] ** 2 * voltage + params["noise_current"] ** 2 * current + loss
+    return 1.0 + added / source + np.asarray(fixed_factor, dtype=float)
+
+
+# COMPRESSION
+def tanh_gain(drive):
+    """Fundamental gain of tanh(x sin t) relative to x, for each amplitude x."""
+    theta = (np.arange(4096) + 0.5) * np.pi / 4096
+    sine = np.sin(theta)
+    drive = np.atleast_1d(np.asarray(drive, dtype=float))
+    gains = np.ones(drive.shape)
+    for index, x in enumerate(drive):
+        if x > 1e-6:
+            gains[index] = 2.0 / x * np.mean(np.tanh(x * sine) * sine)
+    return gains
+
+
+def tanh_p1db_drive():
+    """tanh drive amplitude at 1 dB of compression."""
+    return brentq(lambda x: 20 * math.log10(tanh_gain(x)[0]) + 1.0, 0.1, 3.0, xtol=1e-12)
+
+
+def _out1_per_emf(params, code):
+    return abs(front_end(params, [CENTRE], code)[0, OUT1, 0])
+
+
+def fit_compression(params, code, ip1db_dbm):
+    """vlim that puts the model's input P1dB at the transistor's."""
+    if not math.isfinite(ip1db_dbm):
+        raise FitError(f"input P1dB {ip1db_dbm!r} is not a number")
+    return _out1_per_emf(params, code) * emf_amplitude(ip1db_dbm) / tanh_p1db_drive()
+
+
+def refine_vlim(params, measure, target_dbm, count=5, tolerance_db=0.02):
+    """Secant steps on log(vlim) until measure(params) gives the target input P1dB.
+
+    The mixer fixture compresses too, which the tanh law alone leaves out, so
+    the bench measures the model in its deck. measure returns the P1dB in dBm.
+    """
+    log_vlim = [math.log(params["vlim"])]
+    errors = [measure(params) - target_dbm]
+    slope = 20.0 / math.log(10.0)  # dB of P1dB per neper of vlim, for a lone tanh
+    for _ in range(count):
+        if abs(errors[-1]) <= tolerance_db:
+            break
+        if len(errors) > 1 and errors[-1] != errors[-2]:
+            slope = (errors[-1] - errors[-2]) / (log_vlim[-1] - log_vlim[-2])
+        if not slope > 0.0:
+            raise FitError("the model's P1dB does not rise with vlim")
+        log_vlim.append(log_vlim[-1] - errors[-1] / slope)
+        params = dict(params, vlim=math.exp(log_vlim[-1]))
+        errors.append(measure(params) - target_dbm)
+    return params
+
+
+def compression_db(params, code, powers_dbm):
+    """Gain change of the model at each input power, from its tanh law."""
+    drive = _out1_per_emf(params, code) * np.array([emf_amplitude(p) for p in powers_dbm])
+    return 20.0 * np.log10(tanh_gain(drive / params["vlim"]))
+
+
+# WHOLE FIT
+DATA = ("freq", "nodes", "load", "output_freq", "zout", "code", "codes",
+        "code_gains_db", "noise_freq", "noise_factor", "mixer_factor", "temperature", "ip1db_dbm")
+
+
+def fit(data, fixed=FIXED):
+    """Model parameters from the transistor data of one corner.
+
+    data holds, over freq, the voltages of NODES for 1 V of source EMF and the
+    mixer's impedance (load); the output impedance zout
+    over output_freq; the trimmed code and the centre gain at codes; the noise
+    factor and the mixer's part of it over noise_freq; the temperature in K and
+    the input P1dB in dBm.
+    """
+    missing = [key for key in DATA if key not in data]
+    if missing:
+        raise FitError(f"fit data lack {', '.join(missing)}")
+    code = data["code"]
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
+        raise FitError(f"trim code {code!r} is not an integer from 0 to 31")
+    load = _array("load", data["load"])
+
+    params = dict(fixed, g2=1.0, vlim=1.0, noise_voltage=0.0, noise_current=0.0,
+                  r1=coil_resistance(fixed["l1"]))
+    params.update(fit_output(data["output_freq"], data["zout"], fixed["co"]))
+    nodes = data["nodes"]
+    missing = [name for name in NODES if name not in nodes]
+    if missing:
+        raise FitError(f"fit data lack the voltages of {', '.join(missing)}")
+    params.update(fit_front_end(data["freq"], nodes, code, params))
+    params = fit_code(params, data["codes"], data["code_gains_db"], code,
+                      _at(data["freq"], load, CENTRE))
+    gain_data = _array("mix", nodes["mix"]) / _array("rf_in", nodes["rf_in"])
+    params["g2"] = fit_stage2(params, data["freq"], gain_data, load, code)
+    params.update(fit_noise(params, data["noise_freq"], data["noise_factor"], data["mixer_factor"],
+                            code, data["temperature"]))
+    params["vlim"] = fit_compression(params, code, data["ip1db_dbm"])
+    params["code"] = int(code)
+    return params
+
+
+# MODEL CARD
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def write_card(params, path, name="lna_fit"):
+    lines = [f".model {name} lna"]
+    for key in ORDER:
+        value = params[key]
+        lines.append(f"+ {key}={int(value)}" if key == "code" else f"+ {key}={value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_card(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise FitError(f"{path}: cannot be read ({error})") from None
+    if not lines or not lines[0].lower().startswith(".model"):
+        raise FitError(f"{path}: not a model card")
+    params = {}
+    for line in lines[1:]:
+        match = CARD_LINE.match(line)
+        try:
+            params[match.group(1)] = float(match.group(2))
+        except (AttributeError, ValueError):
+            raise FitError(f"{path}: cannot read {line!r}") from None
+    missing = [key for key in ORDER if key not in params]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    params["code"] = int(params["code"])
+    return params
+
+
+def format_parameters(params):
+    return "\n".join(f"{key:<14} {params[key]:<14.6g} {UNITS[key]}" for key in ORDER)

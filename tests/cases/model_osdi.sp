@@ -1,0 +1,31 @@
+* model_osdi: the compiled model alone between a 50 ohm port and a resistive load
+.param code = 20
+.param gm_exponent = 0.6
+.param vlim = 0.25
+.param noise_voltage = 0.4e-9
+.param noise_current = 5e-12
+.param load = 150
+
+Vport1 port1 0 dc 0 ac 1
+Rport1 port1 rf_in 50 noisy=0
+Nlna rf_in mix 0 lna_test
+Rload mix 0 {load} noisy=0
+
+.model lna_test lna cin=160f c01=1.3p l1=2.7n c1=0.41p r1=1247 c12=0.57p l2=2.575n c2=0.76p r2=730
++ c23=8.32p rb=20k cgs=0.73p ls=0.9n gm=67m code={code} base_units=8 gm_exponent={gm_exponent}
++ rl=170 cl=0.63p g2=26m vlim={vlim} rout=59 cout=0.22p co=10.19p
++ noise_voltage={noise_voltage} noise_current={noise_current}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+pre_osdi lna.osdi
+ac lin 19 2.0e9 2.9e9
+wrdata model_osdi_ac.txt v(rf_in) v(mix)
+noise v(mix) vport1 lin 19 2.0e9 2.9e9
+setplot previous
+wrdata model_osdi_noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -119,6 +119,8 @@ The tests, which build everything from source (tables, match, DAC array, input s
 
     make test
 
+The `model` bench runs the transistors at each corner (ac sweep, `.noise`, an eight-step compression sweep and the gain at the code and four codes either side), fits the Verilog-A model to them, runs the model, and prints its figures and errors beside the transistors'. The fit sets the model's gain at 2.45 GHz, so the band edges, S11, NF, IP1dB and the gain against code are what test it (`doc/notes/model-openvaf-charges.md`).
+
 The drawn cells each have a configuration of kind analog (`signoff/lna_match.toml`, `lna_cascode.toml`, `lna_stage2.toml`, `trim_dac.toml`, `trim_replica.toml`) with Magic and KLayout DRC, netgen LVS and one row on the block alone.
 
 ## Layout of the repository
@@ -130,6 +132,7 @@ The drawn cells each have a configuration of kind analog (`signoff/lna_match.tom
 | benches | ngspice decks, their post-processing and the board, mixer and tester fixtures |
 | rf | S-parameter, mu, noise-figure and compression measurement on scikit-rf |
 | rtl, flow | the trim controller and its OpenROAD flow script |
+| model | the Verilog-A model of the macro (`lna.va`, compiled by OpenVAF with `make model`) and its fit to the transistor runs (`fit.py`) |
 | layout | the gdstk script of the drawn core and the PNG writer; `doc/layout` holds the pictures |
 | tests | Python tests with their decks in `tests/cases`, the controller's bench in `tests/sar`, planted faults in `tests/faults` |
 | doc | the design review table and notes on each design failure met |
