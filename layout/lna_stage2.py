@@ -225,12 +225,14 @@ def draw(lib):
     # CO ACROSS THE TOP, D3 ON ITS TOP PLATES
     side, columns, rows = CO
     co_bottom = max(cbp_plate.y1, spine_top) + 1.6 + MIM_M3_ENCLOSURE
-    co_plate, co_sheet = mim_array(cell, 0.0, co_bottom, side, columns, rows)
+    co_width = columns * side + (columns - 1) * UNIT_GAP
+    co_plate, co_sheet = mim_array(cell, D3_SPINE + SPINE / 2 - co_width / 2, co_bottom, side, columns, rows)
     d3_top = co_bottom - 1.5
     rect(cell, "met3", Box(D3_SPINE, -1.9, D3_SPINE + SPINE, d3_top))
     spine_contact(cell, D3_SPINE, d3_top - 1.0, d3_top, "met3", "met4")
     rect(cell, "met4", Box(D3_SPINE, d3_top - 1.0, D3_SPINE + SPINE, co_sheet.y0 + 1.0))
-    mix = rect(cell, "met3", Box(co_plate.x0 + 40.0, co_plate.y1, co_plate.x0 + 44.0, co_plate.y1 + 2.0))
+    co_middle = (co_plate.x0 + co_plate.x1) / 2
+    mix = rect(cell, "met3", Box(co_middle - 2.0, co_plate.y1, co_middle + 2.0, co_plate.y1 + 2.0))
 
     # GROUND TIE LEFT OF M4: RGND ABOVE M3'S GATE LINE, CGND OVER IT, VSS DOWN A MET3 STRIP
     rgnd_w, rgnd_l = RGND
