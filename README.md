@@ -65,6 +65,18 @@ The same rows on the schematic, with estimated wire loads in place of the extrac
 
 The extracted core has 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz. The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
 
+The Verilog-A model, fitted at each corner by the `model` bench from the extracted core (whole `.ci/run` on a clean clone of 2226d37, exit 0, 29 minutes with the model bench, sign-off PASS for every configuration):
+
+| figure: transistors / model | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain at 2.45 GHz (dB), error | 17.81 / 17.80, 0.006 | 18.17 / 18.16, 0.007 | 18.72 / 18.71, 0.008 | 17.42 / 17.41, 0.006 |
+| S11 at the band edges (dB) | -19.2 / -18.6 | -17.3 / -16.9 | -15.4 / -15.6 | -17.1 / -15.8 |
+| NF at 2.45 GHz (dB) | 3.10 / 3.18 | 4.01 / 4.12 | 2.78 / 2.87 | 2.43 / 2.47 |
+| IP1dB (dBm) | -19.43 / -19.45 | -20.68 / -20.70 | -20.32 / -20.32 | -19.55 / -19.55 |
+| gain against code, worst error (dB) | 0.03 | 2.0 | 0.03 | 0.01 |
+
+The gain at 2.45 GHz is a fitted point, so its error only shows that the compiled model, the fit and the load agree; at ss_hot the gain falls as the code rises and the model's gm law cannot follow it.
+
 ### Corner crossings
 
 Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), after the ground tie of stage 2 and the detector's redesign; the testmode rows were run again with the final reading windows (`signoff sim build/crossings/crossings.toml testmode --corner ss_cold_low_rc,ff_hot_high_rc`):
