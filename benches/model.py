@@ -15,12 +15,12 @@ if __name__ == "__main__":
     sys.path[0] = str(Path(__file__).resolve().parent.parent)
 
 import rf
+from benches import steps
 from model import fit
 
 CENTRE = fit.CENTRE
 EDGES = (2.2e9, 2.7e9)
-STEP_S = 6e-9
-EDGE_S = 0.2e-9
+STEP_S = steps.STEP_S
 POWERS_DBM = (-40, -28, -24, -22, -20, -18, -16, -14)
 CODE_OFFSETS = (-4, 4, 0)  # the last one puts the trimmed code back
 MIXER = "xmixer"
@@ -60,14 +60,7 @@ def deck_body(root, name, folder):
 # INPUT STEPS
 def step_source():
     """Source EMF stepped through POWERS_DBM at node emf, one step every STEP_S."""
-    levels = [round(rf.emf_amplitude(power), 5) for power in POWERS_DBM]
-    times, values = [0.0], [levels[0]]
-    for index, level in enumerate(levels):
-        if index:
-            times.append(index * STEP_S + EDGE_S)
-            values.append(level)
-        times.append((index + 1) * STEP_S)
-        values.append(level)
+    times, values = steps.breakpoints(POWERS_DBM, STEP_S)
     pairs = ", ".join(f"{moment:g}, {value:.5f}" for moment, value in zip(times, values))
     omega = f"{2 * math.pi * CENTRE:.7e}".replace("e+", "e")
     return f"Bstep emf 0 V = pwl(time, {pairs}) * sin({omega} * time)\n"

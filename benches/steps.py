@@ -18,20 +18,20 @@ FIXTURE = Path(__file__).parent / "fixtures" / "steps.sp"
 COMMAND = "python3 benches/steps.py"
 
 
-def amplitudes():
+def amplitudes(powers=POWERS_DBM):
     """EMF amplitude of each step, rounded as the PWL writes it."""
-    return [round(emf_amplitude(power), 5) for power in POWERS_DBM]
+    return [round(emf_amplitude(power), 5) for power in powers]
 
 
-def breakpoints():
+def breakpoints(powers=POWERS_DBM, step_s=STEP_S):
     """Times and EMF amplitudes of the envelope's PWL."""
-    levels = amplitudes()
+    levels = amplitudes(powers)
     times, values = [0.0], [levels[0]]
     for index, level in enumerate(levels):
         if index:
-            times.append(index * STEP_S + EDGE_S)
+            times.append(index * step_s + EDGE_S)
             values.append(level)
-        times.append((index + 1) * STEP_S)
+        times.append((index + 1) * step_s)
         values.append(level)
     return times, values
 
