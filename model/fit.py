@@ -439,7 +439,8 @@ def write_card(params, path, name="lna_fit"):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_card(path):
+def read_card_values(path):
+    """Every parameter of a model card, in the card's order, whatever its names."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -450,9 +451,19 @@ def read_card(path):
     for line in lines[1:]:
         match = CARD_LINE.match(line)
         try:
-            params[match.group(1)] = float(match.group(2))
+            name, value = match.group(1), float(match.group(2))
         except (AttributeError, ValueError):
             raise FitError(f"{path}: cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise FitError(f"{path}: {name} is {match.group(2)}")
+        if name in params:
+            raise FitError(f"{path}: {name} is given twice")
+        params[name] = value
+    return params
+
+
+def read_card(path):
+    params = read_card_values(path)
     missing = [key for key in ORDER if key not in params]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)}")
