@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
+	touchstone clean
 
 all: rtl layout model check-generated
 
@@ -77,6 +78,16 @@ pending:
 # MAIN JOB: WHOLE MACRO WITH THE CONTROLLER AT TYPICAL
 system: rtl
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
+
+# RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
+# touchstone reads a finished run, by default the last `signoff run signoff/lna.toml`,
+# and needs the ac bench's runs at every corner (spec/ac/<corner>). To make only
+# those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
+# --samples 0 --out DIR` and pass RUN=DIR.
+RUN ?= build/signoff/lna
+
+touchstone:
+	$(PYTHON) -m benches.touchstone $(RUN) --out build/touchstone
 
 calibrate:
 	$(PYTHON) benches/calibrate_testmode.py
