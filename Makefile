@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone clean
+	touchstone model-table clean
 
 all: rtl layout model check-generated
 
@@ -80,14 +80,18 @@ system: rtl
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
 
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
-# touchstone reads a finished run, by default the last `signoff run signoff/lna.toml`,
-# and needs the ac bench's runs at every corner (spec/ac/<corner>). To make only
-# those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
-# --samples 0 --out DIR` and pass RUN=DIR.
+# Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.
+# touchstone needs the ac bench's runs at every corner (spec/ac/<corner>) and
+# model-table the model bench's cards (spec/model/<corner>/lna_fit.mod). To make
+# only those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
+# --samples 0 --out DIR` (or the model bench) and pass RUN=DIR.
 RUN ?= build/signoff/lna
 
 touchstone:
 	$(PYTHON) -m benches.touchstone $(RUN) --out build/touchstone
+
+model-table:
+	@$(PYTHON) -m model.table $(RUN)
 
 calibrate:
 	$(PYTHON) benches/calibrate_testmode.py
