@@ -76,6 +76,8 @@ def comments(corner, run, notes):
         f"and Ls {notes['coil_src'] * 1e9:.3f} nH at Q = 30, the pads, and the bond wires "
         f"({', '.join(f'{name} {value}' for name, value in notes['bond_wires']) or 'none'})",
         "The mixer is removed, so S21 is the gain into 50 ohm and not the specification's gain into the mixer",
+        "S11 depends on the load at mix through S12 (the bond wires), so it differs from the specification's "
+        "S11 with the mixer in place",
     ]
 
 

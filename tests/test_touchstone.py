@@ -122,6 +122,7 @@ def test_corner_from_a_run_folder(run_deck, tmp_path):
     assert "port 2 is mix" in comments[3] and "50 ohm" in comments[3]
     assert "Lbond_vdd 0.5n, Lbond_vss 0.5n" in comments[4]
     assert "not the specification's gain into the mixer" in comments[5]
+    assert "S11 with the mixer in place" in comments[6]
     assert "# Hz S RI R 50" in text
     assert_lpad(skrf.Network(str(path)), values)
 
