@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
+	touchstone model-table clean
 
 all: rtl layout model check-generated
 
@@ -77,6 +78,20 @@ pending:
 # MAIN JOB: WHOLE MACRO WITH THE CONTROLLER AT TYPICAL
 system: rtl
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
+
+# RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
+# Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.
+# touchstone needs the ac bench's runs at every corner (spec/ac/<corner>) and
+# model-table the model bench's cards (spec/model/<corner>/lna_fit.mod). To make
+# only those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
+# --samples 0 --out DIR` (or the model bench) and pass RUN=DIR.
+RUN ?= build/signoff/lna
+
+touchstone:
+	$(PYTHON) -m benches.touchstone $(RUN) --out build/touchstone
+
+model-table:
+	@$(PYTHON) -m model.table $(RUN)
 
 calibrate:
 	$(PYTHON) benches/calibrate_testmode.py
