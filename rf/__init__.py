@@ -4,6 +4,6 @@ from .edges import edges_after, first_rise
 from .errors import MeasurementError
 from .noise import (BOLTZMANN, T0, Contribution, format_contributors, nf_db, noise_contributors,
                     noise_factor)
-from .sparams import (gain_db, min_mu, mu_factor, one_port_network, s11_one_port,
+from .sparams import (gain_db, min_mu, mu_factor, one_port_network, s11_db, s11_one_port,
                       two_port_from_wrdata, two_port_network, worst_gain_db, worst_s11_db)
 from .wrdata import Vectors, read_wrdata, vector_key

@@ -30,6 +30,11 @@ def s11_one_port(v_port, emf=1.0):
     return 2.0 * np.asarray(v_port) / emf - 1.0
 
 
+def s11_db(v_port, emf=1.0):
+    """20log10|S11| at every point of a sweep, from the port voltage."""
+    return _db(np.abs(s11_one_port(v_port, emf)))
+
+
 def one_port_network(freq, v_port, emf=1.0, z0=Z0):
     """One-port skrf.Network from the port voltage of one AC run."""
     freq, (v_port,) = ascending(freq, v_port)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rf import (MeasurementError, gain_db, one_port_network, read_wrdata, s11_one_port,
+from rf import (MeasurementError, gain_db, one_port_network, read_wrdata, s11_db, s11_one_port,
                 two_port_from_wrdata, two_port_network, worst_gain_db, worst_s11_db)
 
 Z0 = 50.0
@@ -75,6 +75,16 @@ def test_emf_scaling():
     np.testing.assert_allclose(s11_one_port(np.array([0.25, 0.5]), emf=0.5), [0.0, 1.0])
     with pytest.raises(MeasurementError):
         s11_one_port(np.array([0.5]), emf=0.0)
+
+
+def test_s11_in_db_at_every_point():
+    # a port at 0.25 of the EMF is a 16.7 ohm load, S11 = -0.5; at 0.6 it is 75 ohm, S11 = +0.2
+    v_port = np.array([0.25, 0.6, 0.5 + 0.25j])
+    expected = 20 * np.log10([0.5, 0.2, 0.5])
+    np.testing.assert_allclose(s11_db(v_port), expected, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(s11_db(v_port / 2, emf=0.5), expected, rtol=0, atol=1e-12)
+    with pytest.raises(MeasurementError, match="zero magnitude"):
+        s11_db(np.array([0.25, 0.5]))
 
 
 def test_gain_of_series_resistor(run_deck):
