@@ -23,9 +23,9 @@ def read_noise(path):
     return rf.read_wrdata(path, required=("inoise_spectrum", "onoise_spectrum"))
 
 
-def noise_figure_db(freq, vectors, noiseless_source=True):
-    """NF at the centre from a .noise run; the bench's source resistor is noiseless, so its 290 K is added here."""
-    return rf.nf_db(freq, vectors["inoise_spectrum"], SOURCE_OHM, CENTRE, noiseless_source=noiseless_source)
+def noise_figure_db(freq, vectors, noiseless_source=True, f0=CENTRE):
+    """NF at f0 (the centre unless given) from a .noise run; the bench's source resistor is noiseless, so its 290 K is added here."""
+    return rf.nf_db(freq, vectors["inoise_spectrum"], SOURCE_OHM, f0, noiseless_source=noiseless_source)
 
 
 def print_noise_figure(path):

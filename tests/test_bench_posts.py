@@ -199,6 +199,20 @@ def test_nf_with_a_100_ohm_source_fails(run_deck, monkeypatch):
     assert abs(figures.noise_figure_db(freq, vectors) - values["loss_db"]) > 1.0
 
 
+def test_nf_at_a_frequency_other_than_the_centre(tmp_path):
+    # F - 1 of 1, 3 and 0.5 at the three points; the source's own 290 K adds the 1
+    freq = np.array([2.2e9, 2.45e9, 2.7e9])
+    added = np.array([1.0, 3.0, 0.5]) * 4 * rf.BOLTZMANN * rf.T0 * figures.SOURCE_OHM
+    path = write_wrdata(tmp_path / "noise.txt", "frequency", freq,
+                        {"inoise_spectrum": np.sqrt(added), "onoise_spectrum": np.sqrt(added)})
+    freq, vectors = figures.read_noise(path)
+    assert figures.noise_figure_db(freq, vectors) == pytest.approx(10 * np.log10(4.0), abs=1e-9)
+    assert figures.noise_figure_db(freq, vectors, f0=2.2e9) == pytest.approx(10 * np.log10(2.0), abs=1e-9)
+    assert figures.noise_figure_db(freq, vectors, f0=2.7e9) == pytest.approx(10 * np.log10(1.5), abs=1e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        figures.noise_figure_db(freq, vectors, f0=3.0e9)
+
+
 def test_noise_post_prints_nf_and_contributors(run_deck, capsys):
     folder, values = run_deck("pi_attenuator_noise_bench.sp")
     noise_post.main(folder)
