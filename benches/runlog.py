@@ -1,5 +1,10 @@
+import math
 import re
 from pathlib import Path
+
+from rf import MeasurementError
+
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 def held_temperature(folder):
@@ -13,3 +18,19 @@ def held_temperature(folder):
     if analysed != {temperature}:
         raise SystemExit(f"the held-code analyses ran at {sorted(analysed)} C, not {temperature:g} C")
     return temperature
+
+
+def printed_figures(text, source="log"):
+    """Figures that a bench printed as name = number, by name; a figure printed twice or not as a number raises."""
+    figures = {}
+    for name, token in FIGURE.findall(text):
+        try:
+            value = float(token)
+        except ValueError:
+            raise MeasurementError(f"{source}: {name} = {token} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source}: {name} is {token}")
+        if name in figures:
+            raise MeasurementError(f"{source}: {name} is printed twice")
+        figures[name] = value
+    return figures

@@ -1,6 +1,7 @@
 import pytest
 
-from benches.runlog import held_temperature
+from benches.runlog import held_temperature, printed_figures
+from rf import MeasurementError
 
 
 def write_log(tmp_path, text):
@@ -36,3 +37,28 @@ def test_run_that_never_moved(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         held_temperature(tmp_path)
+
+
+# PRINTED FIGURES
+
+TRIM_LOG = """trim search: code0 cleared, cmp at 0.00660074 V
+code = 16
+No. of Data Rows : 1
+core_untrimmed_ma = 4.20973
+core_ma = 4.20973
+va_minus_vb_mv = -3.37383
+cmp_v = 1.24444E-05
+Note: Simulation executed from .control section
+"""
+
+
+def test_printed_figures_by_name():
+    assert printed_figures(TRIM_LOG) == {"code": 16.0, "core_untrimmed_ma": 4.20973, "core_ma": 4.20973,
+                                         "va_minus_vb_mv": -3.37383, "cmp_v": 1.24444e-05}
+
+
+@pytest.mark.parametrize("line, message", [("code = 17", "printed twice"), ("vbp_v = nan", "is nan"),
+                                           ("vbp_v = 0.9V", "not a number")])
+def test_printed_figure_that_cannot_be_read_fails(line, message):
+    with pytest.raises(MeasurementError, match=message):
+        printed_figures(TRIM_LOG + line + "\n", "trim/tt/run.log")
