@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system figures clean
 
 all: rtl layout model check-generated
 
@@ -83,6 +83,15 @@ calibrate:
 
 flow:
 	flow/sar_flow.sh
+
+# DATASHEET FIGURES
+# FIGURES takes figure names or the groups run (the sign-off run's benches) and
+# records (the model records); a figure whose input is missing fails.
+RUN ?= build/signoff/lna
+RECORDS ?= build/records
+FIGURES ?= run records
+figures:
+	$(PYTHON) doc/datasheet_figures.py --run $(RUN) --records $(RECORDS) --out doc/datasheet --only $(FIGURES)
 
 clean:
 	rm -rf build spec
