@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone model-table clean
+	touchstone model-table figures clean
 
 all: rtl layout model check-generated
 
@@ -98,6 +98,14 @@ calibrate:
 
 flow:
 	flow/sar_flow.sh
+
+# DATASHEET FIGURES
+# FIGURES takes figure names or the groups run (the sign-off run's benches) and
+# records (the model records); a figure whose input is missing fails.
+RECORDS ?= build/records
+FIGURES ?= run records
+figures:
+	$(PYTHON) doc/datasheet_figures.py --run $(RUN) --records $(RECORDS) --out doc/datasheet --only $(FIGURES)
 
 clean:
 	rm -rf build spec
