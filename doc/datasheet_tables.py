@@ -8,10 +8,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.runlog import printed_figures  # noqa: E402
+from rf import MeasurementError  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CONFIG = Path("signoff/lna.toml")
 SAMPLE = re.compile(r"^\w+ sample \d+$")
-FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)$")
 
 # DATASHEET LABELS
 # (label, digits) of each row; a row missing here is printed with its own text.
@@ -133,8 +136,7 @@ def model_figures(run, corner):
     log = Path(run) / "spec" / "model" / corner / "command.log"
     if not log.exists():
         raise TableError(f"no model bench log at {log}")
-    return {name: float(value) for name, value in
-            (FIGURE_LINE.match(line).groups() for line in log.read_text().splitlines() if FIGURE_LINE.match(line))}
+    return printed_figures(log.read_text(), str(log))
 
 
 # FORMATTING
@@ -234,7 +236,7 @@ def main(argv=None):
         print(sample_table(spec_rows, extracted))
         print("\n## Extracted, schematic and model\n")
         print(side_by_side(extracted, schematic, args.run))
-    except (TableError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (TableError, MeasurementError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"datasheet tables: {error}")
 
 

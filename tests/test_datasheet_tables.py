@@ -99,3 +99,10 @@ def test_values_without_header_fail(tmp_path):
 def test_command_line_fails_on_a_missing_run(tmp_path):
     with pytest.raises(SystemExit, match="no values.csv"):
         tables.main(["--run", str(tmp_path)])
+
+
+def test_garbled_model_figure_fails(tmp_path):
+    run = copy_run(tmp_path)
+    (run / "spec/model/tt/command.log").write_text("model_s11_edge_db = -18.600\nmodel_gain_db = 17.8.0\n")
+    with pytest.raises(tables.MeasurementError, match="is not a number"):
+        tables.side_by_side(tables.values(run), None, run, COMPARED)
