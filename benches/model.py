@@ -22,11 +22,13 @@ CENTRE = fit.CENTRE
 EDGES = (2.2e9, 2.7e9)
 STEP_S = steps.STEP_S
 POWERS_DBM = (-40, -28, -24, -22, -20, -18, -16, -14)
-CODE_OFFSETS = (-4, 4, 0)  # the last one puts the trimmed code back
 MIXER = "xmixer"
 CARD = "lna_fit.mod"
+SWEEP = "model_codes.txt"
+MODEL_SWEEP = "model_response_codes.txt"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted"
                     r"|timestep too small|unable to find definition of model|unknown model type")
+CODE_LINE = re.compile(r"(?m)^(model code|code_core_a|code_gain_db) = (\S+)\s*$")
 COILS = re.compile(r"(?im)^\.param\s+coil1=(\S+)\s+coil2=(\S+)\s+coil_src=(\S+)\s*$")
 
 
@@ -52,7 +54,7 @@ def run(folder, name, body, netlist=True):
 def deck_body(root, name, folder):
     """Deck text after its title, with the files that this bench writes taken from folder."""
     body = (root / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    for written in ("model_steps.inc", "model_codes.inc", CARD):
+    for written in ("model_steps.inc", CARD):
         body = body.replace(f".include {written}", f".include {folder / written}")
     return body
 
@@ -101,16 +103,28 @@ def printed_code(log):
     return int(found[0])
 
 
-def code_gains(folder, log):
-    """Trim code and centre gain of each CODE_OFFSETS run."""
-    codes = dict(re.findall(r"(?m)^model code(-?\d+) = (\S+)\s*$", log))
-    gains = []
-    for offset in CODE_OFFSETS:
-        if str(offset) not in codes:
-            raise BenchError(f"no code was printed for the run at offset {offset}")
-        freq, vectors = rf.read_wrdata(folder / f"model_code{offset}.txt", required=("v(rf_in)", "v(mix)"))
-        gains.append((int(float(codes[str(offset)])), rf.gain_db(freq, vectors["v(mix)"], vectors["v(rf_in)"], CENTRE)))
-    return gains
+def code_sweep(log):
+    """(code, gain_db, core_current_a) of each code run, in the order run."""
+    rows = []
+    for name, value in CODE_LINE.findall(log):
+        try:
+            number = float(value)
+        except ValueError:
+            raise BenchError(f"{name} = {value} is not a number") from None
+        if name == "model code":
+            rows.append([int(number), None, None])
+        elif not rows:
+            raise BenchError(f"{name} printed before any code")
+        elif rows[-1][1 if name == "code_gain_db" else 2] is not None:
+            raise BenchError(f"{name} printed twice at code {rows[-1][0]}")
+        else:
+            rows[-1][1 if name == "code_gain_db" else 2] = number
+    if not rows:
+        raise BenchError("no code run was printed")
+    unfinished = [row[0] for row in rows if None in row]
+    if unfinished:
+        raise BenchError(f"no gain or core current at code {unfinished[0]}")
+    return [tuple(row) for row in rows]
 
 
 def mixer_factor(freq, vectors, factor):
@@ -135,8 +149,10 @@ def read_coils(root):
     return dict(zip(("l1", "l2", "ls"), (float(value) for value in found.groups())))
 
 
-def transistor_data(folder, log):
+def transistor_data(folder, log, codes_log):
     code = printed_code(log)
+    if printed_code(codes_log) != code:
+        raise BenchError(f"the code sweep's trim search found code {printed_code(codes_log)}, not {code}")
     names = ("v(rf_in)", "v(res2)", "v(xdut.out1)", "v(mix)")
     freq, match = rf.read_wrdata(folder / "model_match.txt", required=names)
     output_freq, output = rf.read_wrdata(folder / "model_output.txt", required=("v(mix)",))
@@ -150,14 +166,17 @@ def transistor_data(folder, log):
 
     measured = figures(freq, match["v(rf_in)"], match["v(mix)"], noise_freq, factor, steps_time,
                        steps["v(mix)"])
-    gains = code_gains(folder, log)
-    if gains[-1][0] != code:
-        raise BenchError(f"the code runs ended at code {gains[-1][0]}, not at the trimmed {code}")
+    sweep = code_sweep(codes_log)
+    if sweep[-1][0] != code:
+        raise BenchError(f"the code runs ended at code {sweep[-1][0]}, not at the trimmed {code}")
+    fit.write_sweep(folder / SWEEP, sweep)
+    codes = fit.read_sweep(folder / SWEEP)
     data = {"freq": freq, "nodes": dict(zip(fit.NODES, (match[name] for name in names))),
             "load": load["v(mixer_in)"], "output_freq": output_freq,
             "zout": fit.SOURCE_OHM * (1 + reflection) / (1 - reflection),
-            "code": code, "codes": [entry[0] for entry in gains],
-            "code_gains_db": [entry[1] for entry in gains],
+            "code": code, "codes": codes["code"], "code_gains_db": codes["gain_db"],
+            "code_currents_a": codes["core_current_a"],
+            "supply_v": float(os.environ["SIGNOFF_VDD"]),
             "noise_freq": noise_freq, "noise_factor": factor,
             "mixer_factor": mixer_factor(noise_freq, noise, factor),
             "temperature": float(os.environ["SIGNOFF_TEMP"]) + 273.15,
@@ -166,40 +185,38 @@ def transistor_data(folder, log):
 
 
 # MODEL RUN
-def run_model(root, folder, params, codes):
+def run_model(root, folder, params):
     fit.write_card(params, folder / CARD)
-    (folder / "model_codes.inc").write_text(f"set model_codes = ( {' '.join(map(str, codes))} )\n")
-    run(folder, "model_response", deck_body(root, "model_response", folder), netlist=False)
+    log = run(folder, "model_response", deck_body(root, "model_response", folder), netlist=False)
     freq, response = rf.read_wrdata(folder / "model_response_ac.txt", required=("v(rf_in)", "v(mix)"))
     noise_freq, noise = rf.read_wrdata(folder / "model_response_noise.txt", required=("inoise_spectrum",))
     steps_time, steps = rf.read_wrdata(folder / "model_response_tran.txt", required=("v(mix)",))
     result = figures(freq, response["v(rf_in)"], response["v(mix)"], noise_freq,
                      noise_factors(noise_freq, noise), steps_time, steps["v(mix)"])
-    code_gain = {}
-    for code in codes:
-        freq, vectors = rf.read_wrdata(folder / f"model_response_code{code}.txt", required=("v(rf_in)", "v(mix)"))
-        code_gain[code] = rf.gain_db(freq, vectors["v(mix)"], vectors["v(rf_in)"], CENTRE)
-    return result, code_gain
+    sweep = code_sweep(log)
+    fit.write_sweep(folder / MODEL_SWEEP, sweep)
+    return result, fit.read_sweep(folder / MODEL_SWEEP)
 
 
 def main():
+    started = time.monotonic()
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / "model_steps.inc").write_text(step_source())
 
     # TRANSISTORS
     log = run(folder, "model_transistor", deck_body(root, "model_transistor", folder))
+    codes_log = run(folder, "model_codes", deck_body(root, "model_codes", folder))
     run(folder, "model_compression", deck_body(root, "model_compression", folder))
-    data, measured = transistor_data(folder, log)
+    data, measured = transistor_data(folder, log, codes_log)
 
     # FIT, THEN VLIM AGAINST THE MODEL'S OWN P1DB
     params = fit.fit(data, dict(fit.FIXED, **read_coils(root)))
-    others = sorted({code for code in data["codes"] if code != data["code"]})
-    params = fit.refine_vlim(params, lambda trial: run_model(root, folder, trial, others)[0]["ip1db_dbm"],
+    params = fit.refine_vlim(params, lambda trial: run_model(root, folder, trial)[0]["ip1db_dbm"],
                              measured["ip1db_dbm"])
 
     # MODEL
-    modelled, code_gain = run_model(root, folder, params, others)
+    modelled, model_codes = run_model(root, folder, params)
     print(f"fitted parameters ({folder / CARD}):")
     print(fit.format_parameters(params))
 
@@ -210,9 +227,11 @@ def main():
         print(f"model_{name} = {value:.3f}")
     for name in measured:
         print(f"{name.rsplit('_', 1)[0]}_error_db = {abs(modelled[name] - measured[name]):.3f}")
-    transistor_gain = dict(zip(data["codes"], data["code_gains_db"]))
-    worst = max(abs(code_gain[code] - transistor_gain[code]) for code in others)
-    print(f"code_gain_error_db = {worst:.3f}")
+    gain_errors = np.abs(model_codes["gain_db"] - data["code_gains_db"])
+    current_errors = np.abs(model_codes["core_current_a"] / data["code_currents_a"] - 1.0)
+    print(f"code_gain_error_db = {gain_errors.max():.3f}")
+    print(f"code_current_error_pct = {100 * current_errors.max():.3f}")
+    print(f"model bench: {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@
 Vport1 port1 emf dc 0 ac 1
 Rport1 port1 rf_in 50 noisy=0
 
-Nlna rf_in mix 0 lna_fit
+Nlna rf_in mix vdd 0 lna_fit
+Vsupply vdd 0 {vdd}
 
 * MIXER SWITCH PAIR, SOURCES ON MIX
 Rmixer_link mix mixer_in 1m
@@ -22,7 +23,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-.include model_codes.inc
 
 ac lin 46 2.0e9 2.9e9
 wrdata model_response_ac.txt v(rf_in) v(mix)
@@ -34,11 +34,18 @@ wrdata model_response_noise.txt inoise_spectrum onoise_spectrum
 tran 2p 48n 0 10p
 wrdata model_response_tran.txt v(rf_in) v(mix)
 
-* GAIN AT THE OTHER CODES
-foreach code $model_codes
+* GAIN AND SUPPLY CURRENT AT EVERY CODE
+* keepopinfo keeps each ac run's operating point as a plot of its own.
+option keepopinfo
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   altermod lna_fit code = $code
+  echo "model code = $code"
   ac lin 3 2.44e9 2.46e9
-  wrdata model_response_code{$code}.txt v(rf_in) v(mix)
+  let code_gain_db = db(v(mix)[1] / v(rf_in)[1])
+  print code_gain_db
+  setplot previous
+  let code_core_a = -i(vsupply)
+  print code_core_a
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* model_transistor: match, noise, gain at three codes and output impedance for the model fit
+* model_transistor: match, noise and output impedance for the model fit
 .include benches/fixtures/rig.sp
 
 * PORT 1 AT THE PAD
@@ -30,32 +30,6 @@ wrdata model_match.txt v(rf_in) v(res2) v(xdut.out1) v(mix)
 noise v(mix) vport1 lin 19 2.0e9 2.9e9 1
 setplot previous
 wrdata model_noise.txt all
-
-* GAIN FOUR CODES EITHER SIDE OF THE TRIM, THEN AT THE TRIM AGAIN
-foreach offset -4 4 0
-  let step_code = $trim_code + $offset
-  if step_code < 0
-    let step_code = 0
-  end
-  if step_code > 31
-    let step_code = 31
-  end
-  let rest = step_code
-  set weight = 16
-  foreach bit 4 3 2 1 0
-    if rest >= $weight
-      alter @vcode$bit[dc] = $trim_supply
-      let rest = rest - $weight
-    else
-      alter @vcode$bit[dc] = 0
-    end
-    let half = $weight / 2
-    set weight = "$&half"
-  end
-  echo "model code$offset = $&step_code"
-  ac lin 3 2.44e9 2.46e9
-  wrdata model_code{$offset}.txt v(rf_in) v(mix)
-end
 
 * OUTPUT IMPEDANCE, MIXER REMOVED, PAD AT 50 OHM
 alter @rmixer_link[resistance] = 1e12

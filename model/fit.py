@@ -11,11 +11,14 @@ SOURCE_OHM = 50.0
 CENTRE = 2.45e9
 NOISE_BAND = (2.2e9, 2.7e9)
 ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cgs", "ls", "gm",
-         "code", "base_units", "gm_exponent", "rl", "cl", "g2", "vlim", "rout", "cout", "co",
-         "noise_voltage", "noise_current")
+         "code", "base_units", "core_current", "current_exponent", "gm_exponent", "rl", "cl",
+         "cascode_knee", "m1_knee", "knee_width", "pass_voltage", "pass_exponent", "sag_voltage",
+         "g2", "vlim", "rout", "cout", "co", "noise_voltage", "noise_current")
 UNITS = {"cin": "F", "c01": "F", "l1": "H", "c1": "F", "r1": "ohm", "c12": "F", "l2": "H", "c2": "F",
          "r2": "ohm", "c23": "F", "rb": "ohm", "cgs": "F", "ls": "H", "gm": "S", "code": "",
-         "base_units": "LSB", "gm_exponent": "", "rl": "ohm", "cl": "F", "g2": "S", "vlim": "V",
+         "base_units": "LSB", "core_current": "A", "current_exponent": "", "gm_exponent": "",
+         "rl": "ohm", "cl": "F", "cascode_knee": "V", "m1_knee": "V", "knee_width": "V",
+         "pass_voltage": "V", "pass_exponent": "", "sag_voltage": "V", "g2": "S", "vlim": "V",
          "rout": "ohm", "cout": "F", "co": "F", "noise_voltage": "V/rtHz", "noise_current": "A/rtHz"}
 
 # FIXED BY THE CIRCUIT
@@ -91,14 +94,40 @@ def coil_resistance(inductance):
     return COIL_Q * 2 * np.pi * CENTRE * inductance
 
 
+# TRIM CODE AND HEADROOM OF model/lna.va
+def headroom_lost(knee, level, width):
+    """Softplus of the part of out1's level that lies under a knee, in volts."""
+    return width * np.logaddexp(0.0, np.maximum((knee - level) / width, -200.0))
+
+
+def code_law(params, code):
+    """Core current, M1's gm and the part of its signal current that reaches out1.
+
+    params["supply"] is the voltage on the model's vdd pin, which no card holds.
+    """
+    if "supply" not in params:
+        raise FitError("the code law needs the supply voltage")
+    p = params
+    code = np.asarray(code, dtype=float)
+    saturated = p["core_current"] * ((code + p["base_units"]) / (16.0 + p["base_units"])) ** p["current_exponent"]
+    level = p["supply"] - p["rl"] * saturated
+    m1_lost = headroom_lost(p["m1_knee"], level, p["knee_width"])
+    cascode_lost = headroom_lost(p["cascode_knee"], level, p["knee_width"])
+    core = saturated / (1.0 + (m1_lost / p["sag_voltage"]) ** 2)
+    passed = 1.0 / (1.0 + (cascode_lost / p["pass_voltage"]) ** p["pass_exponent"])
+    gm = p["gm"] * (core / p["core_current"]) ** p["gm_exponent"]
+    return core, gm, passed
+
+
 # SMALL-SIGNAL EQUATIONS OF model/lna.va
-def gm_at_code(params, code):
-    scale = (code + params["base_units"]) / (16.0 + params["base_units"])
-    return params["gm"] * scale ** params["gm_exponent"]
-
-
 def front_end_matrix(params, freq, code):
     """Nodal matrix of the match and first stage, source resistor on the pad."""
+    _, gm, passed = code_law(params, code)
+    return _front_end_matrix(params, freq, gm, passed)
+
+
+def _front_end_matrix(params, freq, gm, passed):
+    """The same for a given gm and passed part; both may be arrays as long as freq."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     p = params
     y = np.zeros((s.size, 6, 6), dtype=complex)
@@ -121,9 +150,9 @@ def front_end_matrix(params, freq, code):
     shunt(GATE, 1.0 / p["rb"])
     series(GATE, SRC, s * p["cgs"])
     shunt(SRC, 1.0 / (s * p["ls"]))
-    gm = gm_at_code(p, code)
-    y[:, OUT1, GATE] += gm
-    y[:, OUT1, SRC] -= gm
+    # All of M1's current flows in Ls; the cascode passes part of it to out1.
+    y[:, OUT1, GATE] += passed * gm
+    y[:, OUT1, SRC] -= passed * gm
     y[:, SRC, GATE] -= gm
     y[:, SRC, SRC] += gm
     shunt(OUT1, 1.0 / p["rl"] + s * p["cl"])
@@ -133,8 +162,11 @@ def front_end_matrix(params, freq, code):
 def front_end(params, freq, code):
     """Node voltages for 1 V of source EMF (column 0) and for 1 A into out1 (1),
     res2 (2) and res1 (3)."""
-    y = front_end_matrix(params, freq, code)
-    drive = np.zeros((len(freq), 6, 4), dtype=complex)
+    return _solve(front_end_matrix(params, freq, code))
+
+
+def _solve(y):
+    drive = np.zeros((y.shape[0], 6, 4), dtype=complex)
     drive[:, PAD, 0] = 1.0 / SOURCE_OHM
     drive[:, OUT1, 1] = 1.0
     drive[:, RES2, 2] = 1.0
@@ -188,11 +220,13 @@ def _chain(pad, res2, out1):
     return res2 / pad, out1 / res2
 
 
-def fit_front_end(freq, nodes, code, fixed):
+def fit_front_end(freq, nodes, code, fixed, passed=1.0):
     """Match, Cgs, gm at the trimmed code and the out1 pole.
 
     nodes holds the complex voltages of NODES for 1 V of source EMF. fixed holds
-    the coils, r1, C23, rb and rl. gm comes back as the gm at the trimmed code.
+    the coils, r1, C23, rb and rl; passed is the part of M1's signal current that
+    the cascode passes to out1 at this code. gm comes back as M1's gm at the
+    trimmed code.
     """
     freq = _frequencies(freq, **{name: nodes.get(name, ()) for name in NODES[:-1]})
     data = [_array(name, nodes[name]) for name in NODES[:-1]]
@@ -202,16 +236,18 @@ def fit_front_end(freq, nodes, code, fixed):
     chain = _chain(*data)
     if any(np.any(~np.isfinite(part) | (part == 0)) for part in chain):
         raise FitError("a node voltage of the transistor data is zero")
-    base = dict(fixed, gm_exponent=0.0)
+    if not 0.0 < passed <= 1.0:
+        raise FitError(f"passed part {passed!r} is not in (0, 1]")
 
     def unpack(x):
-        params = dict(base)
+        params = dict(fixed)
         for name, value in zip(FRONT_END, x):
             params[name] = START[name] * math.exp(value)
         return params
 
     def residual(x):
-        model = front_end(unpack(x), freq, code)[:, :, 0]
+        params = unpack(x)
+        model = _solve(_front_end_matrix(params, freq, params["gm"], passed))[:, :, 0]
         mismatch = 2.0 * model[:, PAD] - 1.0 - s11_data
         parts = _chain(model[:, PAD], model[:, RES2], model[:, OUT1])
         return np.concatenate([mismatch.real, mismatch.imag]
@@ -234,38 +270,88 @@ def fit_front_end(freq, nodes, code, fixed):
 
 
 # TRIM CODE
-def fit_code(params, codes, gains_db, trimmed, load):
-    """gm_exponent from the centre gain at codes around the trimmed one, gm held at the trim."""
+# The knees start low, in the middle and high in out1's range. Where the stack
+# keeps its headroom the knees are poorly defined and the fit creeps along a flat
+# valley, hence the count of evaluations.
+CODE_LAW = ("core_current", "current_exponent", "gm_exponent", "cascode_knee", "knee_width",
+            "pass_voltage", "pass_exponent", "m1_knee", "sag_voltage")
+KNEE_STARTS = 3
+LAW_OPTIONS = {"method": "trf", "xtol": 1e-9, "ftol": 1e-10, "gtol": 1e-10, "max_nfev": 4000}
+
+
+def centre_gains(params, load, gm, passed):
+    """Centre gain into the load for arrays of M1's gm and the passed part."""
+    gm = np.atleast_1d(np.asarray(gm, dtype=float))
+    passed = np.broadcast_to(np.asarray(passed, dtype=float), gm.shape)
+    freq = np.full(gm.size, CENTRE)
+    out1 = _solve(_front_end_matrix(params, freq, gm, passed))[:, :, 0]
+    return out1[:, OUT1] / out1[:, PAD] * out_per_out1(params, [CENTRE], [load])[0]
+
+
+def fit_code(params, codes, gains_db, currents_a, trimmed, load, start=None):
+    """Code law from the centre gain and the core current at every code.
+
+    params["gm"] is taken as M1's gm at the trimmed code and comes back at code
+    16 with the stack saturated, as the card holds it. start, a law fitted
+    before, replaces the starting points.
+    """
     codes = _array("codes", codes, complex_ok=False)
     gains_db = _array("code gains", gains_db, complex_ok=False)
-    if codes.shape != gains_db.shape:
-        raise FitError("one gain is needed for every code")
-    if trimmed not in codes:
-        raise FitError(f"no gain at the trimmed code {trimmed}")
+    currents_a = _array("code currents", currents_a, complex_ok=False)
+    if codes.shape != gains_db.shape or codes.shape != currents_a.shape:
+        raise FitError("one gain and one current are needed for every code")
     if np.any(codes < 0) or np.any(codes > 31) or np.any(codes != np.round(codes)):
         raise FitError("codes must be integers from 0 to 31")
-    others = codes != trimmed
-    if not others.any():
-        raise FitError("the code fit needs a gain at a second code")
-    change = gains_db[others] - gains_db[~others][0]
-    load = np.array([load])
+    if trimmed not in codes:
+        raise FitError(f"no gain at the trimmed code {trimmed}")
+    if np.unique(codes).size < len(CODE_LAW) + 1:
+        raise FitError(f"the code law needs {len(CODE_LAW) + 1} codes or more, got {np.unique(codes).size}")
+    if np.any(currents_a <= 0.0):
+        raise FitError("a core current is not positive")
+    if "supply" not in params:
+        raise FitError("the code law needs the supply voltage")
+    at_trim = int(np.flatnonzero(codes == trimmed)[0])
+    gm_trim = params["gm"]
 
-    def with_exponent(exponent):
-        scale = (trimmed + params["base_units"]) / (16.0 + params["base_units"])
-        return dict(params, gm_exponent=exponent, gm=params["gm"] / scale ** exponent)
+    def unpack(x):
+        law = dict(params, **dict(zip(CODE_LAW, x)), gm=1.0)
+        core, gm, passed = code_law(law, codes)
+        law["gm"] = gm_trim / gm[at_trim]
+        return law, core, gm * law["gm"], passed
+
+    # The stack keeps its headroom at the lowest code, so the law may lose neither
+    # signal nor current there; without this the fit can use the knee's tail as a
+    # slope across every code and move M1's gm at the trim.
+    lowest = int(np.argmin(codes))
 
     def residual(x):
-        model = with_exponent(x[0])
-        centre = db(gain(model, [CENTRE], load, trimmed))[0]
-        return [db(gain(model, [CENTRE], load, int(code)))[0] - centre - target
-                for code, target in zip(codes[others], change)]
+        law, core, gm, passed = unpack(x)
+        model = db(centre_gains(params, load, gm, passed))
+        saturated = code_law(dict(law, m1_knee=0.0, sag_voltage=np.inf), codes[lowest])[0]
+        return np.concatenate([model - model[at_trim] - (gains_db - gains_db[at_trim]),
+                               db(core / currents_a), db([passed[lowest], core[lowest] / saturated])])
 
-    # Where the gain falls as the current rises (cascode headroom at ss_hot), the
-    # exponent stops at 0 and the bench's code_gain_error_db shows the misfit.
-    solution = least_squares(residual, [0.7], bounds=([0.0], [2.0]), **LSQ_OPTIONS)
-    if not solution.success:
-        raise FitError(f"gm exponent fit did not converge: {solution.message}")
-    return with_exponent(float(solution.x[0]))
+    # BOUNDS AND STARTS
+    supply, rl = params["supply"], params["rl"]
+    middle = float(np.interp(16, codes, currents_a)) if codes.min() <= 16 <= codes.max() else currents_a[at_trim]
+    levels = supply - rl * currents_a
+    lower = [0.2 * middle, 0.3, 0.0, 0.0, 0.005, 1e-3, 0.3, 0.0, 0.02]
+    upper = [5.0 * middle, 1.5, 2.0, supply, 0.5, 5.0, 5.0, supply, 50.0]
+    if start is None:
+        knees = np.linspace(max(levels.min(), 0.0), min(levels.max(), supply), KNEE_STARTS)
+        starts = [[middle, 0.9, 0.7, knee, 0.05, 0.1, 1.5, knee, 0.7] for knee in knees]
+    else:
+        starts = [[start[name] for name in CODE_LAW]]
+    best = None
+    for guess in starts:
+        solution = least_squares(residual, np.clip(guess, lower, upper), bounds=(lower, upper),
+                                 x_scale="jac", **LAW_OPTIONS)
+        if best is None or solution.cost < best.cost:
+            best = solution
+    if best.status <= 0:
+        raise FitError(f"code law fit did not converge: {best.message}")
+    law, *_ = unpack(best.x)
+    return law
 
 
 # STAGE 2
@@ -286,7 +372,8 @@ def _noise_terms(params, freq, code, temperature):
     nodes = front_end(params, freq, code)[:, OUT1, :]
     source = 4 * BOLTZMANN * T0 * SOURCE_OHM * np.abs(nodes[:, 0]) ** 2
     loss = 4 * BOLTZMANN * temperature / params["r1"] * np.abs(nodes[:, 3]) ** 2
-    voltage = gm_at_code(params, code) ** 2 * np.abs(nodes[:, 1]) ** 2
+    _, gm, passed = code_law(params, code)
+    voltage = (passed * gm) ** 2 * np.abs(nodes[:, 1]) ** 2
     return source, voltage, np.abs(nodes[:, 2]) ** 2, loss
 
 
@@ -387,18 +474,19 @@ def compression_db(params, code, powers_dbm):
 
 
 # WHOLE FIT
-DATA = ("freq", "nodes", "load", "output_freq", "zout", "code", "codes",
-        "code_gains_db", "noise_freq", "noise_factor", "mixer_factor", "temperature", "ip1db_dbm")
+DATA = ("freq", "nodes", "load", "output_freq", "zout", "code", "codes", "code_gains_db",
+        "code_currents_a", "supply_v", "noise_freq", "noise_factor", "mixer_factor", "temperature",
+        "ip1db_dbm")
 
 
 def fit(data, fixed=FIXED):
     """Model parameters from the transistor data of one corner.
 
     data holds, over freq, the voltages of NODES for 1 V of source EMF and the
-    mixer's impedance (load); the output impedance zout
-    over output_freq; the trimmed code and the centre gain at codes; the noise
-    factor and the mixer's part of it over noise_freq; the temperature in K and
-    the input P1dB in dBm.
+    mixer's impedance (load); the output impedance zout over output_freq; the
+    trimmed code, and the centre gain and core current at codes; the supply
+    voltage; the noise factor and the mixer's part of it over noise_freq; the
+    temperature in K and the input P1dB in dBm.
     """
     missing = [key for key in DATA if key not in data]
     if missing:
@@ -407,17 +495,26 @@ def fit(data, fixed=FIXED):
     if not isinstance(code, (int, np.integer)) or not 0 <= code <= 31:
         raise FitError(f"trim code {code!r} is not an integer from 0 to 31")
     load = _array("load", data["load"])
+    supply = data["supply_v"]
+    if not isinstance(supply, (int, float, np.floating)) or not 0.0 < supply < 10.0:
+        raise FitError(f"supply voltage {supply!r} is not a number of volts")
 
     params = dict(fixed, g2=1.0, vlim=1.0, noise_voltage=0.0, noise_current=0.0,
-                  r1=coil_resistance(fixed["l1"]))
+                  r1=coil_resistance(fixed["l1"]), supply=float(supply))
     params.update(fit_output(data["output_freq"], data["zout"], fixed["co"]))
     nodes = data["nodes"]
     missing = [name for name in NODES if name not in nodes]
     if missing:
         raise FitError(f"fit data lack the voltages of {', '.join(missing)}")
     params.update(fit_front_end(data["freq"], nodes, code, params))
-    params = fit_code(params, data["codes"], data["code_gains_db"], code,
-                      _at(data["freq"], load, CENTRE))
+    centre_load = _at(data["freq"], load, CENTRE)
+    law = (data["codes"], data["code_gains_db"], data["code_currents_a"], code, centre_load)
+    first = fit_code(params, *law)
+
+    # The front end again, now that the cascode passes only part of M1's current at the trim
+    passed = float(code_law(first, code)[2])
+    params.update(fit_front_end(data["freq"], nodes, code, params, passed))
+    params = fit_code(params, *law, start=first)
     gain_data = _array("mix", nodes["mix"]) / _array("rf_in", nodes["rf_in"])
     params["g2"] = fit_stage2(params, data["freq"], gain_data, load, code)
     params.update(fit_noise(params, data["noise_freq"], data["noise_factor"], data["mixer_factor"],
@@ -425,6 +522,57 @@ def fit(data, fixed=FIXED):
     params["vlim"] = fit_compression(params, code, data["ip1db_dbm"])
     params["code"] = int(code)
     return params
+
+
+# CODE SWEEP FILE
+SWEEP_COLUMNS = ("code", "gain_db", "core_current_a")
+CODES = 32
+# A code run again at the end must give back its first figures.
+REPEAT_GAIN_DB = 0.01
+REPEAT_CURRENT = 1e-3
+
+
+def write_sweep(path, rows):
+    """Rows of (code, gain_db, core_current_a), in the order run."""
+    lines = [" ".join(SWEEP_COLUMNS)]
+    lines += [f"{int(code)} {gain_db:.9g} {current:.9g}" for code, gain_db, current in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_sweep(path):
+    """Gain and core current at codes 0 to 31, as arrays in code order."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise FitError(f"{path}: cannot be read ({error})") from None
+    if not lines or tuple(lines[0]) != SWEEP_COLUMNS:
+        raise FitError(f"{path}: the first line must be {' '.join(SWEEP_COLUMNS)}")
+    found = {}
+    for number, tokens in enumerate(lines[1:], 2):
+        try:
+            code, gain_db, current = (float(token) for token in tokens)
+        except ValueError:
+            raise FitError(f"{path}, line {number}: cannot read {' '.join(tokens)!r}") from None
+        if not (math.isfinite(gain_db) and math.isfinite(current)):
+            raise FitError(f"{path}, line {number}: a figure is not finite")
+        if code != round(code) or not 0 <= code < CODES:
+            raise FitError(f"{path}, line {number}: code {code:g} is not an integer from 0 to 31")
+        if current <= 0.0:
+            raise FitError(f"{path}, line {number}: core current {current:g} A is not positive")
+        code = int(code)
+        if code in found:
+            first_gain, first_current = found[code]
+            if abs(gain_db - first_gain) > REPEAT_GAIN_DB or abs(current / first_current - 1) > REPEAT_CURRENT:
+                raise FitError(f"{path}, line {number}: code {code} run again gives {gain_db:.3f} dB and "
+                               f"{current * 1e3:.4f} mA, first {first_gain:.3f} dB and {first_current * 1e3:.4f} mA")
+            continue
+        found[code] = (gain_db, current)
+    missing = [code for code in range(CODES) if code not in found]
+    if missing:
+        raise FitError(f"{path}: no row for code {', '.join(map(str, missing))}")
+    codes = np.arange(CODES)
+    return {"code": codes, "gain_db": np.array([found[code][0] for code in codes]),
+            "core_current_a": np.array([found[code][1] for code in codes])}
 
 
 # MODEL CARD
@@ -450,9 +598,14 @@ def read_card(path):
     for line in lines[1:]:
         match = CARD_LINE.match(line)
         try:
-            params[match.group(1)] = float(match.group(2))
+            name, value = match.group(1), float(match.group(2))
         except (AttributeError, ValueError):
             raise FitError(f"{path}: cannot read {line!r}") from None
+        if name not in ORDER:
+            raise FitError(f"{path}: unknown parameter {name}")
+        if name in params:
+            raise FitError(f"{path}: {name} given twice")
+        params[name] = value
     missing = [key for key in ORDER if key not in params]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)}")
@@ -461,4 +614,4 @@ def read_card(path):
 
 
 def format_parameters(params):
-    return "\n".join(f"{key:<14} {params[key]:<14.6g} {UNITS[key]}" for key in ORDER)
+    return "\n".join(f"{key:<17} {params[key]:<14.6g} {UNITS[key]}" for key in ORDER)

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna(in, out, gnd);
-    inout in, out, gnd;
-    electrical in, out, gnd;
+module lna(in, out, vdd, gnd);
+    inout in, out, vdd, gnd;
+    electrical in, out, vdd, gnd;
     electrical res1, res2, gate, src, out1, drain;
 
     // INPUT MATCH
@@ -22,12 +22,23 @@ module lna(in, out, gnd);
     // FIRST STAGE AND TRIM
     parameter real cgs = 0.66e-12 from (0:inf);
     parameter real ls = 0.9e-9 from (0:inf);        // board degeneration coil
-    parameter real gm = 64e-3 from (0:inf);         // at code 16
+    parameter real gm = 64e-3 from (0:inf);         // at code 16, stack saturated
     parameter integer code = 16 from [0:31];
     parameter real base_units = 8 from [0:inf);     // DAC base leg, in LSB
+    parameter real core_current = 4.2e-3 from (0:inf);   // at code 16, stack saturated
+    parameter real current_exponent = 0.9 from (0:2];    // current grows as (code + base)^exponent
     parameter real gm_exponent = 0.7 from [0:2];    // gm grows as current^gm_exponent
     parameter real rl = 170 from (0:inf);           // load R_L on out1
     parameter real cl = 0.2e-12 from [0:inf);       // out1 pole, near 1.5 GHz
+
+    // HEADROOM OF THE STACK
+    // Knees are levels of out1 at the saturated current through rl.
+    parameter real cascode_knee = 0 from [0:inf);   // below it the cascode leaves saturation
+    parameter real m1_knee = 0 from [0:inf);        // below it M1 leaves saturation
+    parameter real knee_width = 0.05 from (0:inf);
+    parameter real pass_voltage = 1 from (0:inf);   // headroom lost that halves the passed current
+    parameter real pass_exponent = 1 from (0:inf);
+    parameter real sag_voltage = 1 from (0:inf);    // headroom lost that halves the core current
 
     // STAGE 2 AND OUTPUT
     parameter real g2 = 40e-3 from (0:inf);
@@ -38,8 +49,9 @@ module lna(in, out, gnd);
 
     // EQUIVALENT INPUT NOISE
     // The noise of M1's drain, the cascode, R_L and stage 2 is referred to the gate
-    // by gm but enters at out1, because a source in series with the gate would be
-    // shaped by the input loop and would not give the slope of the NF.
+    // by the transconductance that reaches out1 but enters at out1, because a
+    // source in series with the gate would be shaped by the input loop and would
+    // not give the slope of the NF.
     parameter real noise_voltage = 0 from [0:inf);  // V/sqrt(Hz)
     parameter real noise_current = 0 from [0:inf);  // A/sqrt(Hz), res2 to ground
 
@@ -47,12 +59,36 @@ module lna(in, out, gnd);
     branch (res2, gnd) coil2;
     branch (src, gnd) degeneration;
 
-    real gm_code;
+    analog function real headroom_lost;
+        input knee, level, width;
+        real knee, level, width, x;
+        begin
+            // softplus; the floor keeps pow() and its derivative finite
+            x = max((knee - level) / width, -200);
+            if (x > 30)
+                headroom_lost = width * x;
+            else
+                headroom_lost = width * ln(1 + exp(x));
+        end
+    endfunction
+
+    real saturated, out1_level, cascode_lost, m1_lost, core, passed, gm_code;
 
     // Every charge and flux is written inside ddt(). With the capacitance outside,
     // OpenVAF gave Co's branch the derivative of the Cgs voltage.
     analog begin
-        gm_code = gm * pow((code + base_units) / (16 + base_units), gm_exponent);
+        // TRIM CODE AND HEADROOM
+        // out1 sits rl times the core current below vdd. Once it falls under the
+        // cascode's knee, the cascode passes only part of M1's signal current to
+        // out1 and the rest is lost at its source; under M1's knee the core current
+        // sags as well.
+        saturated = core_current * pow((code + base_units) / (16 + base_units), current_exponent);
+        out1_level = V(vdd, gnd) - rl * saturated;
+        cascode_lost = headroom_lost(cascode_knee, out1_level, knee_width);
+        m1_lost = headroom_lost(m1_knee, out1_level, knee_width);
+        core = saturated / (1 + pow(m1_lost / sag_voltage, 2));
+        passed = 1 / (1 + pow(cascode_lost / pass_voltage, pass_exponent));
+        gm_code = gm * pow(core / core_current, gm_exponent);
 
         // INPUT MATCH
         I(in, gnd) <+ ddt(cin * V(in, gnd));
@@ -69,16 +105,22 @@ module lna(in, out, gnd);
         // DEGENERATED FIRST STAGE
         I(gate, src) <+ ddt(cgs * V(gate, src));
         V(degeneration) <+ ddt(ls * I(degeneration));
-        I(out1, src) <+ gm_code * V(gate, src);
+        I(out1, src) <+ passed * gm_code * V(gate, src);
+        I(gnd, src) <+ (1 - passed) * gm_code * V(gate, src);
         I(out1, gnd) <+ V(out1, gnd) / rl + ddt(cl * V(out1, gnd));
 
         // EQUIVALENT INPUT NOISE
-        I(out1, gnd) <+ white_noise(gm_code * gm_code * noise_voltage * noise_voltage, "en");
+        I(out1, gnd) <+ white_noise(pow(passed * gm_code * noise_voltage, 2), "en");
         I(res2, gnd) <+ white_noise(noise_current * noise_current, "in");
 
         // STAGE 2
         I(drain, gnd) <+ g2 * vlim * tanh(V(out1, gnd) / vlim);
         I(drain, gnd) <+ V(drain, gnd) / rout + ddt(cout * V(drain, gnd));
         I(drain, out) <+ ddt(co * V(drain, out));
+
+        // SUPPLY
+        // This contribution stays last. Placed ahead of the signal branches, the
+        // compiled model lost 7 dB of gain and its match, with the same equations.
+        I(vdd, gnd) <+ core;
     end
 endmodule

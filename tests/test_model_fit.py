@@ -15,11 +15,14 @@ from model import fit
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURE = 300.15
 
-# the card of tests/cases/model_osdi.sp
+# the card of tests/cases/model_osdi.sp, whose stack leaves saturation above code 20
 CARD = dict(fit.FIXED, cin=160e-15, c01=1.3e-12, c1=0.41e-12, r1=1247.0, c12=0.57e-12, c2=0.76e-12,
-            r2=730.0, cgs=0.73e-12, gm=67e-3, code=20, gm_exponent=0.6, cl=0.63e-12, g2=26e-3,
-            vlim=0.25, rout=59.0, cout=0.22e-12, noise_voltage=0.4e-9, noise_current=5e-12)
+            r2=730.0, cgs=0.73e-12, gm=67e-3, code=20, core_current=4.2e-3, current_exponent=0.9,
+            gm_exponent=0.6, cl=0.63e-12, cascode_knee=0.95, m1_knee=0.85, knee_width=0.05,
+            pass_voltage=0.1, pass_exponent=1.2, sag_voltage=0.8, g2=26e-3, vlim=0.25, rout=59.0,
+            cout=0.22e-12, noise_voltage=0.4e-9, noise_current=5e-12, supply=1.8)
 FREQ = np.linspace(2.0e9, 2.9e9, 46)
+CODES = np.arange(32)
 
 
 def nodes_of(params, freq, code):
@@ -36,14 +39,16 @@ def synthetic_data(params):
     load = np.full(FREQ.size, 150.0 + 0j)
     noise_freq = np.linspace(2.0e9, 2.9e9, 19)
     mixer = np.full(noise_freq.size, 0.01)
-    codes = [code - 4, code + 4, code]
     return {"freq": FREQ, "nodes": nodes_of(params, FREQ, code), "load": load,
             "output_freq": FREQ, "zout": fit.output_impedance(params, FREQ), "code": code,
-            "codes": codes, "code_gains_db": [fit.db(fit.gain(params, [fit.CENTRE], [150.0], c))[0]
-                                              for c in codes],
-            "noise_freq": noise_freq,
+            "codes": CODES, "code_gains_db": code_gains(params), "code_currents_a": fit.code_law(params, CODES)[0],
+            "supply_v": params["supply"], "noise_freq": noise_freq,
             "noise_factor": fit.noise_factor(params, noise_freq, mixer, code, TEMPERATURE),
             "mixer_factor": mixer, "temperature": TEMPERATURE, "ip1db_dbm": -20.0}
+
+
+def code_gains(params, load=150.0):
+    return np.array([fit.db(fit.gain(params, [fit.CENTRE], [load], code))[0] for code in CODES])
 
 
 # MATCH AND FIRST STAGE OF A KNOWN RLC NETWORK
@@ -101,6 +106,16 @@ def test_compiled_model_follows_the_equations(run_deck, tmp_path):
     expected = fit.noise_factor(params, noise_freq, np.zeros(noise_freq.size), params["code"], TEMPERATURE)
     assert np.allclose(simulated, expected, rtol=1e-3)
 
+    # at both codes the cascode passes only part of M1's current, and deeper M1 sags too
+    deep = int(deck.params["deep_code"])
+    freq, response = rf.read_wrdata(deck.folder / "model_osdi_deep_ac.txt", required=("v(rf_in)", "v(mix)"))
+    assert np.allclose(response["v(mix)"] / response["v(rf_in)"], fit.gain(params, freq, load, deep), rtol=1e-3)
+    for name, code in (("model_osdi_supply.txt", params["code"]), ("model_osdi_deep_supply.txt", deep)):
+        _, supply = rf.read_wrdata(deck.folder / name, required=("supply_a",))
+        assert supply["supply_a"][0] == pytest.approx(fit.code_law(params, code)[0], rel=1e-6)
+    assert fit.code_law(params, params["code"])[2] < 0.9
+    assert fit.code_law(params, deep)[2] < 0.5
+
 
 # OUTPUT, CODE AND NOISE
 def test_output_recovers_known_network():
@@ -116,28 +131,37 @@ def test_output_with_negative_resistance_fails():
 
 
 @pytest.mark.parametrize("code", [9, 16, 24])
-def test_code_exponent_recovered(code):
+def test_code_law_recovered(code):
     params = dict(CARD, code=code)
-    data = synthetic_data(params)
-    trimmed = dict(params, gm=fit.gm_at_code(params, code), gm_exponent=0.0)
-    found = fit.fit_code(trimmed, data["codes"], data["code_gains_db"], code, 150.0)
-    assert found["gm_exponent"] == pytest.approx(0.6, abs=1e-4)
-    assert found["gm"] == pytest.approx(CARD["gm"], rel=1e-4)
+    currents = fit.code_law(params, CODES)[0]
+    trimmed = dict(params, gm=fit.code_law(params, code)[1])
+    found = fit.fit_code(trimmed, CODES, code_gains(params), currents, code, 150.0)
+    for name in fit.CODE_LAW + ("gm",):
+        assert found[name] == pytest.approx(CARD[name], rel=2e-3), name
 
 
-def test_gain_falling_with_code_stops_the_exponent_at_zero():
-    params = dict(CARD, code=16)
-    data = synthetic_data(params)
-    trimmed = dict(params, gm=fit.gm_at_code(params, 16), gm_exponent=0.0)
-    low, high, middle = data["code_gains_db"]
-    found = fit.fit_code(trimmed, data["codes"], [high, low, middle], 16, 150.0)
-    assert found["gm_exponent"] == pytest.approx(0.0, abs=1e-6)
-    assert found["gm"] == pytest.approx(trimmed["gm"], rel=1e-6)
+def test_gain_falling_with_code_is_followed_by_the_knee():
+    # the stack of ss_hot: the gain peaks four codes under the trim and loses 9 dB by code 31
+    params = dict(CARD, code=15, supply=1.62, core_current=4.55e-3, current_exponent=0.9,
+                  gm_exponent=0.85, cascode_knee=0.70, m1_knee=0.89, knee_width=0.031,
+                  pass_voltage=0.029, pass_exponent=0.41, sag_voltage=1.34)
+    gains = code_gains(params)
+    assert gains.argmax() < 15 and gains[15] - gains[31] > 8.0
+    trimmed = dict(params, gm=fit.code_law(params, 15)[1])
+    found = dict(fit.fit_code(trimmed, CODES, gains, fit.code_law(params, CODES)[0], 15, 150.0), code=15)
+    assert np.abs(code_gains(found) - gains).max() < 0.01
+    assert found["cascode_knee"] == pytest.approx(0.70, abs=0.01)
 
 
 def test_code_fit_without_the_trimmed_code_fails():
+    gains, currents = code_gains(CARD), fit.code_law(CARD, CODES)[0]
     with pytest.raises(fit.FitError, match="trimmed code"):
-        fit.fit_code(CARD, [12, 20], [18.0, 19.0], 16, 150.0)
+        fit.fit_code(CARD, CODES[CODES != 16], gains[CODES != 16], currents[CODES != 16], 16, 150.0)
+    with pytest.raises(fit.FitError, match="one gain and one current"):
+        fit.fit_code(CARD, CODES, gains, currents[:-1], 16, 150.0)
+    with pytest.raises(fit.FitError, match="supply"):
+        fit.fit_code({key: value for key, value in CARD.items() if key != "supply"}, CODES, gains, currents,
+                     16, 150.0)
 
 
 @pytest.mark.parametrize("voltage, current", [(0.4e-9, 5e-12), (0.8e-9, 1e-12), (0.1e-9, 9e-12)])
@@ -200,7 +224,7 @@ def test_whole_fit_recovers_its_own_model():
     params = dict(CARD, code=16)
     found = fit.fit(synthetic_data(params), fit.FIXED)
     assert fit.coil_resistance(params["l1"]) == pytest.approx(params["r1"], rel=1e-3)
-    for name in fit.FRONT_END + ("gm_exponent", "g2", "rout", "cout", "noise_voltage", "noise_current"):
+    for name in fit.FRONT_END + fit.CODE_LAW + ("g2", "rout", "cout", "noise_voltage", "noise_current"):
         assert found[name] == pytest.approx(params[name], rel=2e-3), name
     assert found["code"] == 16
 
@@ -217,11 +241,19 @@ def test_fit_with_missing_data_fails():
 def test_card_round_trip_and_garbled_card(tmp_path):
     params = fit.fit(synthetic_data(dict(CARD, code=16)))
     fit.write_card(params, tmp_path / "lna_fit.mod")
-    assert fit.read_card(tmp_path / "lna_fit.mod") == pytest.approx(params, rel=1e-8)
-    text = (tmp_path / "lna_fit.mod").read_text().replace("+ rout=", "+ rout=abc")
-    (tmp_path / "garbled.mod").write_text(text)
+    # the supply is the voltage on the vdd pin, not a parameter of the card
+    card = {name: value for name, value in params.items() if name != "supply"}
+    assert fit.read_card(tmp_path / "lna_fit.mod") == pytest.approx(card, rel=1e-8)
+    text = (tmp_path / "lna_fit.mod").read_text()
+    (tmp_path / "garbled.mod").write_text(text.replace("+ rout=", "+ rout=abc"))
     with pytest.raises(fit.FitError, match="rout"):
         fit.read_card(tmp_path / "garbled.mod")
+    (tmp_path / "unknown.mod").write_text(text + "+ gm_slope=0.3\n")
+    with pytest.raises(fit.FitError, match="unknown parameter gm_slope"):
+        fit.read_card(tmp_path / "unknown.mod")
+    (tmp_path / "twice.mod").write_text(text + "+ rout=50\n")
+    with pytest.raises(fit.FitError, match="rout given twice"):
+        fit.read_card(tmp_path / "twice.mod")
     with pytest.raises(fit.FitError, match="cannot be read"):
         fit.read_card(tmp_path / "missing.mod")
 
@@ -229,13 +261,15 @@ def test_card_round_trip_and_garbled_card(tmp_path):
 def test_bench_inputs_missing_or_garbled(tmp_path):
     with pytest.raises(bench.BenchError, match="codes"):
         bench.printed_code("trim search: code4 kept\n")
+    with pytest.raises(bench.BenchError, match="found code 15, not 16"):
+        bench.transistor_data(tmp_path, "code = 16\n", "code = 15\n")
     with pytest.raises(rf.MeasurementError, match="no such file"):
-        bench.transistor_data(tmp_path, "code = 16\n")
+        bench.transistor_data(tmp_path, "code = 16\n", "code = 16\n")
     (tmp_path / "model_match.txt").write_text(
         " frequency v(rf_in) v(rf_in) v(res2) v(res2) v(xdut.out1) v(xdut.out1) v(mix) v(mix)\n"
         " 2.0e9 0.3 0.1 0.2 0.1 1.0 x 2.0 0.5\n")
     with pytest.raises(rf.MeasurementError, match="not a number"):
-        bench.transistor_data(tmp_path, "code = 16\n")
+        bench.transistor_data(tmp_path, "code = 16\n", "code = 16\n")
 
 
 def test_step_source_and_windows_agree():
