@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system clean
+.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
+	model-trim model-iip3 records clean
 
 all: rtl layout model check-generated
 
@@ -77,6 +78,23 @@ pending:
 # MAIN JOB: WHOLE MACRO WITH THE CONTROLLER AT TYPICAL
 system: rtl
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
+
+# RECORDS ON THE MODEL, NOT RUN IN CI
+# model-trim and model-iip3 are records: they run the fitted cards of a sign-off
+# run (RUN/spec/model/CORNER) and write build/records/.
+RUN ?= build/signoff/lna
+RECORD_CORNERS ?= tt ss_hot ss_cold ff_cold
+
+# Both records run even when the first fails; either failing fails the target.
+records: model
+	@status=0; $(MAKE) --no-print-directory model-trim || status=1; \
+	$(MAKE) --no-print-directory model-iip3 || status=1; exit $$status
+
+model-trim: model
+	$(PYTHON) benches/records.py trim --run $(RUN) --corners $(RECORD_CORNERS) --out build/records
+
+model-iip3: model
+	$(PYTHON) benches/records.py iip3 --run $(RUN) --corners $(RECORD_CORNERS) --out build/records
 
 calibrate:
 	$(PYTHON) benches/calibrate_testmode.py

@@ -227,10 +227,9 @@ def main():
         print(f"model_{name} = {value:.3f}")
     for name in measured:
         print(f"{name.rsplit('_', 1)[0]}_error_db = {abs(modelled[name] - measured[name]):.3f}")
-    gain_errors = np.abs(model_codes["gain_db"] - data["code_gains_db"])
-    current_errors = np.abs(model_codes["core_current_a"] / data["code_currents_a"] - 1.0)
-    print(f"code_gain_error_db = {gain_errors.max():.3f}")
-    print(f"code_current_error_pct = {100 * current_errors.max():.3f}")
+    gain_error, current_error = fit.sweep_errors(model_codes, fit.read_sweep(folder / SWEEP))
+    print(f"code_gain_error_db = {gain_error:.3f}")
+    print(f"code_current_error_pct = {100 * current_error:.3f}")
     print(f"model bench: {time.monotonic() - started:.0f} s")
 
 

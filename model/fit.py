@@ -575,6 +575,13 @@ def read_sweep(path):
             "core_current_a": np.array([found[code][1] for code in codes])}
 
 
+def sweep_errors(model, transistors):
+    """Worst gain error in dB and worst relative current error over the codes of two sweeps."""
+    gain = np.abs(np.asarray(model["gain_db"]) - np.asarray(transistors["gain_db"]))
+    current = np.abs(np.asarray(model["core_current_a"]) / np.asarray(transistors["core_current_a"]) - 1.0)
+    return float(gain.max()), float(current.max())
+
+
 # MODEL CARD
 CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
 
