@@ -84,6 +84,7 @@ system: rtl
 # run (RUN/spec/model/CORNER) and write build/records/.
 RUN ?= build/signoff/lna
 RECORD_CORNERS ?= tt ss_hot ss_cold ff_cold
+RECORD_JOBS ?= 1
 
 # Both records run even when the first fails; either failing fails the target.
 records: model
@@ -91,10 +92,10 @@ records: model
 	$(MAKE) --no-print-directory model-iip3 || status=1; exit $$status
 
 model-trim: model
-	$(PYTHON) benches/records.py trim --run $(RUN) --corners $(RECORD_CORNERS) --out build/records
+	$(PYTHON) benches/records.py trim --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
 
 model-iip3: model
-	$(PYTHON) benches/records.py iip3 --run $(RUN) --corners $(RECORD_CORNERS) --out build/records
+	$(PYTHON) benches/records.py iip3 --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
 
 calibrate:
 	$(PYTHON) benches/calibrate_testmode.py

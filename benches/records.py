@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,14 +35,19 @@ IIP3_COLUMNS = ("pin_dbm", "fundamental_dbm", "im3_dbm")
 # every 2 us, so the DFT window is two periods of the 1 MHz spacing. It opens
 # after 2 us: the gate bias and Co into the mixer's IF resistors settle with
 # time constants near 200 ns, and at tt the window from 0 to 2 us read 0.6 dB
-# less IM3 than every later one. The floor run repeats the top power with the
-# upper tone off; the IM3 of the lowest power must clear its products by
-# FLOOR_MARGIN_DB.
+# less IM3 than every later one.
+# The mixer fixture makes products of its own, near -112 dBm at -50 dBm a tone
+# and growing 2 dB/dB, as large as the model's at the lowest powers. Every power
+# is therefore run again with stage 2 made linear (vlim = 1 kV) and that
+# background is taken from the products. The floor run repeats the top power
+# with the upper tone off; the IM3 of the lowest power must clear its products
+# by FLOOR_MARGIN_DB.
 TONES_HZ = (2.4495e9, 2.4505e9)
 POWERS_DBM = (-50, -47, -44, -41, -38, -35)
 STEP_S = 4e-12
 SETTLE_S = 2e-6
 WINDOW_S = 2e-6
+LINEAR_VLIM = 1e3
 FLOOR_FILE = "record_iip3_floor.txt"
 FLOOR_MARGIN_DB = 20.0
 
@@ -187,36 +193,49 @@ def trim_record(run, corner, out):
 
 
 # IIP3 RECORD
+def waveform_file(power, linear=False):
+    return f"record_iip3_{power:+g}dbm{'_linear' if linear else ''}.txt"
+
+
 def tone_runs(powers):
-    """Control lines that run the two tones at each available power per tone, then the floor run."""
-    lines = []
-    runs = [(power, power, f"record_iip3_{power:+g}dbm.txt") for power in powers]
+    """Control lines that run the two tones at each available power per tone, then the
+    same with stage 2 made linear, then the floor run."""
+    runs = [(power, power, waveform_file(power)) for power in powers]
+    runs += [(power, power, waveform_file(power, linear=True)) for power in powers]
     runs.append((max(powers), None, FLOOR_FILE))
-    for power, upper, name in runs:
+    lines = []
+    for index, (power, upper, name) in enumerate(runs):
+        if index == len(powers):
+            lines.append(f"altermod lna_fit vlim = {LINEAR_VLIM:g}")
         amplitude = rf.emf_amplitude(power)
         upper_amplitude = 0.0 if upper is None else amplitude
         lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TONES_HZ[0]:.7g} ]",
                   f"alter @vtone_high[sin] = [ 0 {upper_amplitude:.9g} {TONES_HZ[1]:.7g} ]",
                   f"tran {STEP_S:g} {SETTLE_S + WINDOW_S:g} {SETTLE_S:g} {STEP_S:g}",
-                  f"linearize v(mix) i(vmixer_sense)",
+                  "linearize v(mix) i(vmixer_sense)",
                   f"wrdata {name} v(mix) i(vmixer_sense)",
                   "destroy all"]
     return "\n".join(lines) + "\n"
 
 
 def iip3_rows(work, powers):
-    """Rows of (pin, fundamental, IM3, IM3 phase) of every power that could be read, and the errors."""
+    """Rows of (pin, fundamental, IM3, IM3 phase, background) in dBm and degrees for every
+    power that could be read, and the errors."""
     rows, errors = [], []
+    names = ("v(mix)", "i(vmixer_sense)")
     for power in powers:
-        path = work / f"record_iip3_{power:+g}dbm.txt"
         try:
-            time_s, vectors = rf.read_wrdata(path, required=("v(mix)", "i(vmixer_sense)"))
-            fundamental, im3, phase = intermod.two_tone(time_s, vectors["v(mix)"], vectors["i(vmixer_sense)"],
-                                                        *TONES_HZ, WINDOW_S, what=str(path))
+            pair = [rf.read_wrdata(work / waveform_file(power, linear), required=names)
+                       for linear in (False, True)]
+            (time_s, vectors), (base_time, base) = pair
+            fundamental, im3, phase, background = intermod.two_tone(
+                time_s, vectors[names[0]], vectors[names[1]], *TONES_HZ, WINDOW_S,
+                background=(base_time, base[names[0]], base[names[1]]), what=str(work / waveform_file(power)))
         except rf.MeasurementError as error:
             errors.append(str(error))
             continue
-        rows.append((power, 10 * math.log10(fundamental / 1e-3), 10 * math.log10(im3 / 1e-3), phase))
+        rows.append((power, 10 * math.log10(fundamental / 1e-3), 10 * math.log10(im3 / 1e-3), phase,
+                     10 * math.log10(max(background, 1e-30) / 1e-3)))
     return rows, errors
 
 
@@ -226,7 +245,7 @@ def floor_dbm(work):
     try:
         time_s, vectors = rf.read_wrdata(path, required=("v(mix)", "i(vmixer_sense)"))
         low, high = TONES_HZ
-        power, _ = intermod.delivered_powers(time_s, vectors["v(mix)"], vectors["i(vmixer_sense)"],
+        power = intermod.delivered_powers(time_s, vectors["v(mix)"], vectors["i(vmixer_sense)"],
                                              (2 * low - high, 2 * high - low), WINDOW_S, str(path))
     except rf.MeasurementError as error:
         raise RecordError(str(error)) from None
@@ -239,8 +258,8 @@ def iip3_record(run, corner, out, powers=POWERS_DBM):
     header, _ = header_of(folder), card_of(folder)
     work = out / corner
     work.mkdir(parents=True, exist_ok=True)
-    for stale in list(work.glob("record_iip3_*dbm.txt")) + [work / FLOOR_FILE]:
-        stale.unlink(missing_ok=True)
+    for stale in work.glob("record_iip3_*.txt"):
+        stale.unlink()
     (work / "record_iip3.inc").write_text(tone_runs(powers))
     failure = None
     try:
@@ -267,6 +286,7 @@ def iip3_record(run, corner, out, powers=POWERS_DBM):
     line = (f"{corner}: IIP3 {iip3:.2f} dBm from {table[:, 0].min():g} to {table[:, 0].max():g} dBm a tone, "
             f"slopes {fundamental_slope:.3f} and {im3_slope:.3f}, "
             f"IM3 at {min(phases):.0f} to {max(phases):.0f} degrees from the tones' product, "
+            f"mixer's own products {rows[0][4]:.1f} to {rows[-1][4]:.1f} dBm taken out, "
             f"{clearance:.0f} dB over the one-tone floor ({floor:.1f} dBm)")
     if misses:
         line += "; FAILED: " + "; ".join(misses)
@@ -280,6 +300,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/lna", help="sign-off run folder (RUN/spec/model/CORNER)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--out", default="build/records")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -287,20 +308,20 @@ def main(argv=None):
         print(f"record {arguments.record}: {OSDI} is missing; run make model", file=sys.stderr)
         return 1
 
-    failed = []
-    lines = []
-    for corner in arguments.corners:
+    def one_corner(corner):
+        """(summary line, held) of one corner; a failed input or run is a failed record."""
         try:
             if arguments.record == "trim":
-                lines.append(trim_record(arguments.run, corner, out))
-            else:
-                line, held = iip3_record(arguments.run, corner, out)
-                lines.append(line)
-                if not held:
-                    failed.append(corner)
+                return trim_record(arguments.run, corner, out), True
+            return iip3_record(arguments.run, corner, out)
         except RecordError as error:
-            lines.append(f"{corner}: FAILED: {error}")
-            failed.append(corner)
+            return f"{corner}: FAILED: {error}", False
+
+    # one ngspice run a corner, so jobs is the count of runs at once
+    with ThreadPoolExecutor(max_workers=max(arguments.jobs, 1)) as pool:
+        results = list(pool.map(one_corner, arguments.corners))
+    lines = [line for line, _ in results]
+    failed = [corner for corner, (_, held) in zip(arguments.corners, results) if not held]
     print(f"record {arguments.record} ({arguments.run}):")
     for line in lines:
         print(f"  {line}")

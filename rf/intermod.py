@@ -49,23 +49,38 @@ def delivered_powers(time, voltage, current, frequencies, span, what="waveform")
     """Power in watts delivered at each frequency, the current flowing into the load."""
     volts = tone_phasors(time, voltage, frequencies, span, what)
     amps = tone_phasors(time, current, frequencies, span, what)
-    return 0.5 * np.real(volts * np.conj(amps)), volts
+    return 0.5 * np.real(volts * np.conj(amps))
 
 
-def two_tone(time, voltage, current, low, high, span, what="waveform"):
+def two_tone(time, voltage, current, low, high, span, background=None, what="waveform"):
     """Powers delivered at the upper tone and at the worse third-order product.
 
-    voltage and current are taken at the same port. Returns (fundamental_w,
-    im3_w, im3_phase_deg): im3_phase_deg is the worse product's phase against
-    that of the tones' own product (2 phi(f2) - phi(f1) above, 2 phi(f1) -
-    phi(f2) below), near 180 degrees where the products compress the tones and
-    near 0 where they expand them.
+    voltage and current are taken at the same port, the current flowing into
+    the load. background, a (time, voltage, current) record of the same tones
+    with the amplifier made linear, holds the products of the load alone; its
+    phasors at the product frequencies are taken from the record's before the
+    powers are formed.
+
+    Returns (fundamental_w, im3_w, im3_phase_deg, background_w): im3_phase_deg
+    is the worse product's phase against that of the tones' own product (2
+    phi(f2) - phi(f1) above, 2 phi(f1) - phi(f2) below), near 180 degrees where
+    the products compress the tones and near 0 where they expand them.
+    background_w is the load's own worse product, 0 without a background.
     """
     spacing = high - low
     if not 0.0 < spacing < low:
         raise MeasurementError(f"{what}: tones at {low:g} and {high:g} Hz are not two ascending tones")
-    power, volts = delivered_powers(time, voltage, current, (low, high, 2 * low - high, 2 * high - low),
-                                    span, what)
+    frequencies = (low, high, 2 * low - high, 2 * high - low)
+    volts = tone_phasors(time, voltage, frequencies, span, what)
+    amps = tone_phasors(time, current, frequencies, span, what)
+    background_w = 0.0
+    if background is not None:
+        base_volts = tone_phasors(background[0], background[1], frequencies, span, f"{what} (background)")
+        base_amps = tone_phasors(background[0], background[2], frequencies, span, f"{what} (background)")
+        background_w = float(np.abs(0.5 * np.real(base_volts[2:] * np.conj(base_amps[2:]))).max())
+        volts[2:] -= base_volts[2:]
+        amps[2:] -= base_amps[2:]
+    power = 0.5 * np.real(volts * np.conj(amps))
     if not power[0] > 0.0 or not power[1] > 0.01 * power[0]:
         raise MeasurementError(f"{what}: no power delivered at {low:g} Hz or {high:g} Hz, "
                                "or the two tones lie more than 20 dB apart")
@@ -74,7 +89,7 @@ def two_tone(time, voltage, current, low, high, span, what="waveform"):
     reference = (2 * np.angle(volts[0]) - np.angle(volts[1]) if lower_product
                  else 2 * np.angle(volts[1]) - np.angle(volts[0]))
     phase = np.degrees(np.angle(np.exp(1j * (np.angle(volts[product]) - reference))))
-    return float(power[1]), float(abs(power[product])), float(abs(phase))
+    return float(power[1]), float(abs(power[product])), float(abs(phase)), background_w
 
 
 def intercept(input_db, fundamental_db, im3_db):

@@ -80,14 +80,17 @@ def test_short_or_garbled_csv_fails(tmp_path):
 
 
 def test_waveform_without_the_node_is_named(tmp_path):
-    (tmp_path / "record_iip3_-50dbm.txt").write_text(
-        " time v(mix)\n 0 0.5\n 4e-12 0.51\n 8e-12 0.5\n 1.2e-11 0.49\n")
-    (tmp_path / "record_iip3_-47dbm.txt").write_text(" time v(mix) i(vmixer_sense)\n 0 0.5 zz\n")
+    for linear in (False, True):
+        (tmp_path / records.waveform_file(-50, linear)).write_text(
+            " time v(mix)\n 0 0.5\n 4e-12 0.51\n 8e-12 0.5\n 1.2e-11 0.49\n")
+        (tmp_path / records.waveform_file(-47, linear)).write_text(" time v(mix) i(vmixer_sense)\n 0 0.5 zz\n")
+    (tmp_path / records.waveform_file(-44)).write_text(
+        " time v(mix) i(vmixer_sense)\n 0 0.5 0\n 4e-12 0.51 1e-4\n")
     rows, errors = records.iip3_rows(tmp_path, (-50, -47, -44))
     assert rows == []
     assert "no vector 'i(vmixer_sense)'" in errors[0]
     assert "not a number" in errors[1]
-    assert "no such file" in errors[2]
+    assert "record_iip3_-44dbm_linear.txt: no such file" in errors[2]
 
 
 def corner_run(tmp_path, corner="tt"):
@@ -130,10 +133,12 @@ def test_record_command_fails_on_a_missing_corner(tmp_path, capsys):
     assert "ff_cold" in printed.out + printed.err
 
 
-def test_tone_runs_cover_every_power_and_the_floor():
+def test_tone_runs_cover_every_power_its_background_and_the_floor():
     text = records.tone_runs((-50, -35))
-    assert text.count("tran ") == 3
-    assert "record_iip3_-50dbm.txt" in text and records.FLOOR_FILE in text
+    runs = text.split("destroy all")
+    assert text.count("tran ") == 5
     assert f"{records.SETTLE_S + records.WINDOW_S:g} {records.SETTLE_S:g}" in text
-    floor_run = text.split("destroy all")[2]
-    assert "@vtone_high[sin] = [ 0 0 " in floor_run
+    assert [name in text for name in ("record_iip3_-50dbm.txt", "record_iip3_-35dbm_linear.txt",
+                                      records.FLOOR_FILE)] == [True] * 3
+    assert "altermod lna_fit vlim" in runs[2] and "altermod" not in runs[0] + runs[1]
+    assert "@vtone_high[sin] = [ 0 0 " in runs[4]

@@ -17,18 +17,23 @@ def known_iip3_db(a1=A1, a3=A3):
     return 10 * math.log10(0.5 * 4 * a1 / (3 * a3))
 
 
-def cubic_record(amplitude, a1=A1, a3=A3, upper=True):
+def cubic_record(amplitude, a1=A1, a3=A3, upper=True, load=0.0):
+    """Two tones through y = a1 x - a3 x^3, plus load x |x| of a load whose own products
+    grow 2 dB/dB, as the mixer fixture's do."""
     time = np.arange(int(round(1.5 * SPAN / STEP))) * STEP
     tones = amplitude * (np.cos(2 * np.pi * LOW * time) + upper * np.cos(2 * np.pi * HIGH * time + 0.7))
-    return time, a1 * tones - a3 * tones ** 3
+    return time, a1 * tones - a3 * tones ** 3 + load * tones * np.abs(tones)
 
 
-def extract(a1=A1, a3=A3):
+def extract(a1=A1, a3=A3, load=0.0, background=False):
     """IIP3 in dB, the slopes and the worst IM3 phase from cubic records, current = voltage (1 ohm)."""
     levels, fundamentals, products, phases = [], [], [], []
     for amplitude in AMPLITUDES:
-        time, output = cubic_record(amplitude, a1, a3)
-        fundamental, im3, phase = intermod.two_tone(time, output, output, LOW, HIGH, SPAN)
+        time, output = cubic_record(amplitude, a1, a3, load=load)
+        linear = cubic_record(amplitude, a1, 0.0, load=load) if background else None
+        fundamental, im3, phase, _ = intermod.two_tone(
+            time, output, output, LOW, HIGH, SPAN,
+            background=None if linear is None else (linear[0], linear[1], linear[1]))
         levels.append(10 * math.log10(0.5 * amplitude ** 2))
         fundamentals.append(10 * math.log10(fundamental))
         products.append(10 * math.log10(im3))
@@ -62,6 +67,17 @@ def test_expanding_cubic_term_is_told_apart():
     result = extract(a3=-A3)
     assert result[3] < 10.0
     assert not known_answer_holds(result)
+
+
+def test_products_of_the_load_are_taken_out():
+    # at the lowest amplitude the load's own product is as large as the cubic's
+    assert not known_answer_holds(extract(load=0.3))
+    assert known_answer_holds(extract(load=0.3, background=True))
+    time, output = cubic_record(AMPLITUDES[0], load=0.3)
+    _, linear = cubic_record(AMPLITUDES[0], a3=0.0, load=0.3)
+    _, im3, _, background = intermod.two_tone(time, output, output, LOW, HIGH, SPAN,
+                                              background=(time, linear, linear))
+    assert 0.3 < background / im3 < 3.0
 
 
 def test_intercept_of_straight_lines():
