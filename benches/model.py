@@ -54,7 +54,7 @@ def run(folder, name, body, netlist=True):
 def deck_body(root, name, folder):
     """Deck text after its title, with the files that this bench writes taken from folder."""
     body = (root / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    for written in ("model_steps.inc", CARD):
+    for written in ("model_steps.inc", "model_trim.inc", CARD):
         body = body.replace(f".include {written}", f".include {folder / written}")
     return body
 
@@ -151,8 +151,11 @@ def read_coils(root):
 
 def transistor_data(folder, log, codes_log):
     code = printed_code(log)
-    if printed_code(codes_log) != code:
-        raise BenchError(f"the code sweep's trim search found code {printed_code(codes_log)}, not {code}")
+    sweep = code_sweep(codes_log)
+    if sweep[-1][0] != code:
+        raise BenchError(f"the code runs ended at code {sweep[-1][0]}, not at the trimmed {code}")
+    fit.write_sweep(folder / SWEEP, sweep)
+    codes = fit.read_sweep(folder / SWEEP)
     names = ("v(rf_in)", "v(res2)", "v(xdut.out1)", "v(mix)")
     freq, match = rf.read_wrdata(folder / "model_match.txt", required=names)
     output_freq, output = rf.read_wrdata(folder / "model_output.txt", required=("v(mix)",))
@@ -166,11 +169,6 @@ def transistor_data(folder, log, codes_log):
 
     measured = figures(freq, match["v(rf_in)"], match["v(mix)"], noise_freq, factor, steps_time,
                        steps["v(mix)"])
-    sweep = code_sweep(codes_log)
-    if sweep[-1][0] != code:
-        raise BenchError(f"the code runs ended at code {sweep[-1][0]}, not at the trimmed {code}")
-    fit.write_sweep(folder / SWEEP, sweep)
-    codes = fit.read_sweep(folder / SWEEP)
     data = {"freq": freq, "nodes": dict(zip(fit.NODES, (match[name] for name in names))),
             "load": load["v(mixer_in)"], "output_freq": output_freq,
             "zout": fit.SOURCE_OHM * (1 + reflection) / (1 - reflection),
@@ -206,6 +204,8 @@ def main():
 
     # TRANSISTORS
     log = run(folder, "model_transistor", deck_body(root, "model_transistor", folder))
+    (folder / "model_trim.inc").write_text(
+        f"set trim_code = {printed_code(log)}\nset trim_supply = {float(os.environ['SIGNOFF_VDD']):g}\n")
     codes_log = run(folder, "model_codes", deck_body(root, "model_codes", folder))
     run(folder, "model_compression", deck_body(root, "model_compression", folder))
     data, measured = transistor_data(folder, log, codes_log)

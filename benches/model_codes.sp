@@ -7,11 +7,13 @@ Rport1 port1 rf_in 50
 * The sign-off's KLU runs this sweep in half the time of SPARSE 1.3, which the
 * noise run of model_transistor needs. keepopinfo keeps each ac run's operating
 * point as a plot of its own, so no separate op is needed for the current.
+* model_trim.inc gives the code that model_transistor's trim search found and
+* the supply (trim_code, trim_supply), so the search is not run twice.
 .control
 set num_threads=1
 set numdgt=12
 option keepopinfo
-.include benches/trim_search.inc
+.include model_trim.inc
 
 * EVERY CODE, THEN THE TRIMMED CODE AGAIN
 * The core current is that of the trim bench (M1's source, through Ls).

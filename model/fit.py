@@ -276,7 +276,7 @@ def fit_front_end(freq, nodes, code, fixed, passed=1.0):
 CODE_LAW = ("core_current", "current_exponent", "gm_exponent", "cascode_knee", "knee_width",
             "pass_voltage", "pass_exponent", "m1_knee", "sag_voltage")
 KNEE_STARTS = 3
-LAW_OPTIONS = {"method": "trf", "xtol": 1e-9, "ftol": 1e-10, "gtol": 1e-10, "max_nfev": 4000}
+LAW_OPTIONS = {"method": "trf", "xtol": 1e-8, "ftol": 1e-8, "gtol": 1e-8, "max_nfev": 4000}
 
 
 def centre_gains(params, load, gm, passed):

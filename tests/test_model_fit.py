@@ -261,15 +261,19 @@ def test_card_round_trip_and_garbled_card(tmp_path):
 def test_bench_inputs_missing_or_garbled(tmp_path):
     with pytest.raises(bench.BenchError, match="codes"):
         bench.printed_code("trim search: code4 kept\n")
-    with pytest.raises(bench.BenchError, match="found code 15, not 16"):
-        bench.transistor_data(tmp_path, "code = 16\n", "code = 15\n")
+    sweep = "".join(f"model code = {code}\ncode_gain_db = 17.5\ncode_core_a = 4e-3\n" for code in range(32))
+    with pytest.raises(bench.BenchError, match="ended at code 31, not at the trimmed 16"):
+        bench.transistor_data(tmp_path, "code = 16\n", sweep)
+    with pytest.raises(bench.BenchError, match="no gain or core current at code 16"):
+        bench.transistor_data(tmp_path, "code = 16\n", sweep + "model code = 16\ncode_gain_db = 17.5\n")
+    sweep += "model code = 16\ncode_gain_db = 17.5\ncode_core_a = 4e-3\n"
     with pytest.raises(rf.MeasurementError, match="no such file"):
-        bench.transistor_data(tmp_path, "code = 16\n", "code = 16\n")
+        bench.transistor_data(tmp_path, "code = 16\n", sweep)
     (tmp_path / "model_match.txt").write_text(
         " frequency v(rf_in) v(rf_in) v(res2) v(res2) v(xdut.out1) v(xdut.out1) v(mix) v(mix)\n"
         " 2.0e9 0.3 0.1 0.2 0.1 1.0 x 2.0 0.5\n")
     with pytest.raises(rf.MeasurementError, match="not a number"):
-        bench.transistor_data(tmp_path, "code = 16\n", "code = 16\n")
+        bench.transistor_data(tmp_path, "code = 16\n", sweep)
 
 
 def test_step_source_and_windows_agree():
