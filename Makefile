@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone model-table figures clean
+	touchstone model-table figures model-trim model-iip3 records clean
 
 all: rtl layout model check-generated
 
@@ -79,13 +79,32 @@ pending:
 system: rtl
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
 
+# Run folder read by the records, touchstone, model-table and figures
+RUN ?= build/signoff/lna
+
+# RECORDS ON THE MODEL, NOT RUN IN CI
+# model-trim and model-iip3 are records: they run the fitted cards of a sign-off
+# run (RUN/spec/model/CORNER) and write build/records/.
+RECORD_CORNERS ?= tt ss_hot ss_cold ff_cold
+RECORD_JOBS ?= 1
+
+# Both records run even when the first fails; either failing fails the target.
+records: model
+	@status=0; $(MAKE) --no-print-directory model-trim || status=1; \
+	$(MAKE) --no-print-directory model-iip3 || status=1; exit $$status
+
+model-trim: model
+	$(PYTHON) benches/records.py trim --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
+
+model-iip3: model
+	$(PYTHON) benches/records.py iip3 --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
+
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.
 # touchstone needs the ac bench's runs at every corner (spec/ac/<corner>) and
 # model-table the model bench's cards (spec/model/<corner>/lna_fit.mod). To make
 # only those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
 # --samples 0 --out DIR` (or the model bench) and pass RUN=DIR.
-RUN ?= build/signoff/lna
 
 touchstone:
 	$(PYTHON) -m benches.touchstone $(RUN) --out build/touchstone

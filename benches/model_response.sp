@@ -7,7 +7,8 @@
 Vport1 port1 emf dc 0 ac 1
 Rport1 port1 rf_in 50 noisy=0
 
-Nlna rf_in mix 0 lna_fit
+Nlna rf_in mix vdd 0 lna_fit
+Vsupply vdd 0 {vdd}
 
 * MIXER SWITCH PAIR, SOURCES ON MIX
 Rmixer_link mix mixer_in 1m
@@ -22,7 +23,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-.include model_codes.inc
 
 ac lin 46 2.0e9 2.9e9
 wrdata model_response_ac.txt v(rf_in) v(mix)
@@ -34,11 +34,6 @@ wrdata model_response_noise.txt inoise_spectrum onoise_spectrum
 tran 2p 48n 0 10p
 wrdata model_response_tran.txt v(rf_in) v(mix)
 
-* GAIN AT THE OTHER CODES
-foreach code $model_codes
-  altermod lna_fit code = $code
-  ac lin 3 2.44e9 2.46e9
-  wrdata model_response_code{$code}.txt v(rf_in) v(mix)
-end
+.include benches/model_code_sweep.inc
 .endc
 .end

@@ -62,7 +62,7 @@ def test_mismatched_parameter_sets_fail(tmp_path, old, new, message):
     ("+ gm=0.058714", "+ gm=0.0587.14", "cannot read '\\+ gm=0.0587.14'"),
     ("+ gm=0.058714", "+ gm 0.058714", "cannot read"),
     ("+ gm=0.058714", "+ gm=nan", "gm is nan"),
-    ("+ code=15", "+ code=15\n+ code=16", "code is given twice"),
+    ("+ code=15", "+ code=15\n+ code=16", "code given twice"),
     (".model lna_fit lna", "* fitted card", "not a model card"),
 ])
 def test_garbled_card_fails(tmp_path, old, new, message):
