@@ -71,10 +71,9 @@ def header_of(folder):
         text = header.read_text()
     except OSError as error:
         raise RecordError(f"{header}: cannot be read ({error})") from None
-    supply = [line.split("=", 1)[1] for line in text.splitlines()
-              if line.replace(" ", "").lower().startswith(".paramvdd=")]
-    if len(supply) != 1:
-        raise RecordError(f"{header}: holds {len(supply)} .param vdd lines, not one")
+    supplies = sum(line.replace(" ", "").lower().startswith(".paramvdd=") for line in text.splitlines())
+    if supplies != 1:
+        raise RecordError(f"{header}: holds {supplies} .param vdd lines, not one")
     return header
 
 

@@ -27,7 +27,7 @@ The model now keeps M1's gm, and with it the match, and lets the cascode pass on
 | ss_cold | 0.030 | 0.019 |
 | ff_cold | 0.031 | 0.175 |
 
-The figures are the model bench's `code_gain_error_db` and `code_current_error_pct` over codes 0 to 31, compiled model in ngspice against the extracted core (`signoff sim signoff/lna.toml model --corner CORNER --samples 0`). `make model-trim` writes both curves of every corner to `build/records/trim_CORNER.csv`.
+The figures are the model bench's `code_gain_error_db` and `code_current_error_pct` over codes 0 to 31, compiled model in ngspice against the extracted core (`signoff sim signoff/lna.toml model --corner CORNER --samples 0` at 6f440e4). The bench took 98 to 161 s a corner with two corners side by side, of which the code sweep took 28 to 40 s. `make model-trim` writes both curves of every corner to `build/records/trim_CORNER.csv`.
 
 ## OpenVAF and the supply contribution
 
