@@ -51,48 +51,7 @@ Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.94 dB, the cod
 
 The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, and shows no cmp edge after it. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.19 and 0.64 ns with the hot slow library (ss_100C_1v60), 8.89 and 0.65 ns with the cold slow one (ss_n40C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone took 26 minutes on 8 cores; before the detector's redesign it took 62 to 69 (`doc/notes/detector-settling.md`).
 
-The same rows on the schematic, with estimated wire loads in place of the extracted cells (`signoff sim signoff/lna.toml ac noise p1db testmode --schematic --corner tt,ss_hot,ss_cold,ff_cold`, same commit; the test-mode error uses the calibration taken on the extracted core, so its schematic figures show how far the schematic's ratio lies from it):
-
-| row (schematic) | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| S11 (dB) | -19.7 | -16.8 | -15.6 | -19.2 |
-| gain, at 2.2 and 2.7 GHz (dB) | 19.3, 17.6 | 19.7, 17.9 | 20.4, 18.2 | 18.7, 17.6 |
-| NF (dB) | 2.82 | 3.60 | 2.48 | 2.23 |
-| mu | 1.36 | 1.30 | 1.34 | 1.51 |
-| IP1dB (dBm) | -20.7 | -21.9 | -21.5 | -21.1 |
-| test-mode error (dB), smallest change (mV) | 0.61, 4.8 | 0.07, 5.0 | 0.07, 5.8 | 1.64, 4.1 |
-| trim code | 16 | 15 | 11 | 16 |
-
-The extracted core has 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz. The stability dip that the extracted core first showed and the tie that mends it are in `doc/notes/extracted-supply-coupling.md`.
-
-The Verilog-A model, fitted at each corner by the `model` bench from the extracted core (whole `.ci/run` on a clean clone of 2226d37, exit 0, 29 minutes with the model bench, sign-off PASS for every configuration):
-
-| figure: transistors / model | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| gain at 2.45 GHz (dB), error | 17.81 / 17.80, 0.006 | 18.17 / 18.16, 0.007 | 18.72 / 18.71, 0.008 | 17.42 / 17.41, 0.006 |
-| S11 at the band edges (dB) | -19.2 / -18.6 | -17.3 / -16.9 | -15.4 / -15.6 | -17.1 / -15.8 |
-| NF at 2.45 GHz (dB) | 3.10 / 3.18 | 4.01 / 4.12 | 2.78 / 2.87 | 2.43 / 2.47 |
-| IP1dB (dBm) | -19.43 / -19.45 | -20.68 / -20.70 | -20.32 / -20.32 | -19.55 / -19.55 |
-| gain against code, worst error (dB) | 0.03 | 2.0 | 0.03 | 0.01 |
-
-The gain at 2.45 GHz is a fitted point, so its error only shows that the compiled model, the fit and the load agree; at ss_hot the gain falls as the code rises and the model's gm law cannot follow it.
-
-### Corner crossings
-
-Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), after the ground tie of stage 2 and the detector's redesign; the testmode rows were run again with the final reading windows (`signoff sim build/crossings/crossings.toml testmode --corner ss_cold_low_rc,ff_hot_high_rc`):
-
-| bench | ss, -40 C, 1.62 V, low R and C | ff, 105 C, 1.62 V, high R and C |
-|---|---|---|
-| ac: S11, gain, edge gain (dB), mu | -21.1, 17.2, 15.9, 1.38 | -15.6, 17.2, 14.5, 1.37 |
-| noise: NF (dB) | 2.62 | 4.03 |
-| p1db: IP1dB (dBm) | -20.8 | -18.0 |
-| trim: code, core current (mA), vbp (V) | 19, 3.98, 0.65 | 15, 4.02, 0.95 |
-| step: settling (ns), late cmp edges | 73, 0 | 131, 0 |
-| testmode: time constant (ns), windows open after (time constants), smallest change (mV), error (dB) | 34, 10.3, 4.5, 0.35 | 63, 5.6, 5.0, 0.50 |
-
-Every locked row of these benches holds at both crossings. The IP1dB margin (-19 dBm, a stretch row) is missed at the cold one.
-
-At the two ends of the trim range (ss, 105 C, 1.62 V, low R and C; ff, -40 C, 1.98 V, high R and C) the search ends at codes 24 and 9, leaving four codes or more to either end.
+The datasheet (`doc/datasheet.md`) gives every row with the extracted, schematic and model figures side by side, the main curves, the trim and test-mode procedures, the model's parameters and records (trim-code sweep and two-tone IIP3), the Touchstone files and the corner crossings.
 
 ## Pins
 
@@ -131,7 +90,18 @@ The tests, which build everything from source (tables, match, DAC array, input s
 
     make test
 
-The `model` bench runs the transistors at each corner (ac sweep, `.noise`, an eight-step compression sweep and the gain at the code and four codes either side), fits the Verilog-A model to them, runs the model, and prints its figures and errors beside the transistors'. The fit sets the model's gain at 2.45 GHz, so the band edges, S11, NF, IP1dB and the gain against code are what test it (`doc/notes/model-openvaf-charges.md`).
+The `model` bench runs the transistors at each corner (ac sweep, `.noise`, an eight-step compression sweep, and gain and core current at every trim code), fits the Verilog-A model to them, runs the model, and prints its figures and errors beside the transistors'. The fit sets the model's gain at 2.45 GHz, so the band edges, S11, NF, IP1dB and the sweep against code are what test it (`doc/notes/model-openvaf-charges.md`, `doc/notes/model-code-law.md`).
+
+Records and results for a receiver team read the folder of a finished sign-off run (`RUN`, by default `build/signoff/lna`):
+
+| command | what it writes |
+|---|---|
+| `make model-trim` | gain and core current against code 0 to 31, model and transistors, at every corner (`build/records/trim_<corner>.csv`) |
+| `make model-iip3 RECORD_JOBS=4` | two-tone products and IIP3 of the model at every corner (`build/records/iip3_<corner>.csv`), about 10 minutes a corner |
+| `make records` | both records |
+| `make touchstone` | S-parameters of the extracted macro at every corner (`build/touchstone/lna_<corner>.s2p`) |
+| `make model-table` | the fitted model parameters at every corner, as a Markdown table |
+| `make figures` | the datasheet's curves (`doc/datasheet/*.png`) from the run and the records |
 
 The drawn cells each have a configuration of kind analog (`signoff/lna_match.toml`, `lna_cascode.toml`, `lna_stage2.toml`, `trim_dac.toml`, `trim_replica.toml`) with Magic and KLayout DRC, netgen LVS and one row on the block alone.
 
@@ -147,4 +117,4 @@ The drawn cells each have a configuration of kind analog (`signoff/lna_match.tom
 | model | the Verilog-A model of the macro (`lna.va`, compiled by OpenVAF with `make model`) and its fit to the transistor runs (`fit.py`) |
 | layout | the gdstk script of the drawn core and the PNG writer; `doc/layout` holds the pictures |
 | tests | Python tests with their decks in `tests/cases`, the controller's bench in `tests/sar`, planted faults in `tests/faults` |
-| doc | the design review table and notes on each design failure met |
+| doc | the datasheet with its curves and table printer, the design review table and notes on each design failure met |
