@@ -1,0 +1,380 @@
+# sucrose-lna: 2.45 GHz low-noise amplifier macro, SKY130
+
+sucrose-lna is the low-noise amplifier of a Bluetooth Low Energy and IEEE 802.15.4 receiver. It takes a single-ended 50 ohm RF pad at 2.4 GHz and drives the sources of the mixer's nfet_01v8 switch pair directly, so no balun or output match is needed. The input match is a two-resonator band-pass network built with capacitive admittance inverters and two board coils. It covers 2.2 to 2.7 GHz. An inductively degenerated nfet_01v8 cascode gives most of the gain at low noise, and an inductor-free common-source stage drives the mixer. A five-bit constant-gm trim, run by a small SystemVerilog controller, holds the first stage's gm against process, supply, temperature and resistor spread. A test mode turns the pad and output amplitudes into DC voltages, so that a tester with a CW source and a DC meter can measure the gain.
+
+## Summary
+
+Figures from the sign-off run on the drawn and extracted core (see [Where the figures come from](#where-the-figures-come-from)), over the four corners of the [operating conditions](#operating-conditions).
+
+| parameter | typical (tt) | worst of four corners | limit |
+|---|---|---|---|
+| band | 2.2 to 2.7 GHz | | |
+| voltage gain, pad to mixer, 2.45 GHz | 17.8 dB | 17.4 dB | at least 13 dB |
+| gain at 2.2 and 2.7 GHz | 15.9 dB | 15.9 dB | at least 10 dB |
+| S11, 2.2 to 2.7 GHz | -19.2 dB | -15.4 dB | at most -8 dB |
+| noise figure, 2.45 GHz | 3.10 dB | 4.01 dB | at most 5.0 dB |
+| input P1dB | -19.4 dBm | -20.7 dBm | at least -22 dBm |
+| input IP3, two tones 1 MHz apart (model) | -10.9 dBm | -11.9 dBm | |
+| stability factor mu, 0.1 to 10 GHz | 1.36 | 1.29 | above 1 |
+| supply current, normal / test mode | 8.92 / 10.13 mA | | at most 12 mA |
+| test-mode gain error | 0.02 dB | 0.44 dB | at most 2 dB |
+| supply | 1.80 V | 1.62 to 1.98 V | |
+| temperature | 27 C | -40 to 105 C | |
+
+## Block diagram
+
+```
+              L1 off-chip   L2 off-chip
+                  |             |
+ rf_in --C01--+- res1 --C12--+- res2 --C23--+-- g1                 vdd       vdd
+              |              |              |                       |         |
+             Cr1            Cr2          M1 (nfet_01v8)   vcas--M2 cascode   R_L    M4 lvt pfet load
+          (vss_rf)       (vss_rf)           |                       |         |      |
+                                           src -- Ls off-chip      out1 --Cc--+-- M3 CS --+--Co-- mix --> switch-pair sources
+                                                                              +--Rf-------+--Csh--Rsh
+ ibias --> bias --> trim_dac(code) --+--> M_A diode (8 fingers of M1) --va--R_B--> g1
+                                     +--> M_B diode (16 x M_A) over R_S
+ bias (own branch) --> comparator (va, vb, cmp_en) --> cmp
+ trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done, cmp_en
+ test_en --> detector: pad, mix and idle followers, three gain-41 amplifiers --> det_in, det, det_ref
+```
+
+C23 and M1's gate capacitance form the third inverter, and the real part omega_T Ls of the degenerated gate is the filter's load. The trim sets the first stage's current so that gm of the replica M_A equals about 2(1 - 1/sqrt(16))/R_S, with R_S of the same res_generic_po as R_L, so gm1 R_L and omega_T Ls stay put while the current moves.
+
+## Pins
+
+| pin | kind | use |
+|---|---|---|
+| rf_in | RF in | 50 ohm port and pad, AC-coupled by C01; DC path to ground through L1 |
+| res1, res2 | RF | resonator nodes, each to an off-chip shunt coil (L1, L2) |
+| src | RF | source of M1, to the off-chip degeneration coil Ls |
+| mix | RF out | AC-coupled (10 pF) output into the switch-pair sources; the mixer sets their DC |
+| vdd | supply | 1.62 to 1.98 V |
+| vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk, bonded beside the coil grounds; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
+| vss | ground | stage 2, bias, comparator, detector and logic |
+| ibias | analog in | 20 uA reference current into a diode-connected nfet |
+| trim_clk | digital in | trim clock, 1 to 10 MHz |
+| rst_n | digital in | active-low reset; code 10000 after reset |
+| trim_start | digital in | asynchronous; a rising edge held for at least two trim_clk periods starts a search |
+| test_en | digital in | high turns the detector on |
+| trim_code[4:0] | digital out | code of the last search |
+| trim_done | digital out | high once a search has ended, until the next start or reset |
+| det, det_in, det_ref | analog out | amplified mix reading, amplified pad reading and the idle reference; held at vss when test_en is low |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 1.62 to 1.98 V (1.80 V typical) |
+| junction temperature | -40 to 105 C |
+| reference current ibias | 20 uA |
+| source | 50 ohm |
+| load at mix | sources of the mixer's switch pair (two nfet_01v8, W = 5 um in 5 fingers, L = 0.15 um) |
+| board coils | L1 = 2.70 nH, L2 = 2.575 nH, Ls = 0.90 nH, Q = 30 at 2.45 GHz, returned to board ground |
+| bond wires | 0.5 nH on each of vdd, vss and vss_rf |
+| pad capacitance | 150 fF to vss_rf on each of rf_in, res1, res2 and src |
+| trim clock | 1 to 10 MHz |
+
+Every bench runs with the board coils, bond wires and pad capacitance above, and with the mixer's switch pair as the load (one LO phase frozen on). The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C).
+
+## Electrical characteristics
+
+The rows of the specification at the four corners, on the extracted core with the code found by the trim search at each corner. The limits are the specification's.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -19.2 | -17.3 | -15.4 | -17.1 |
+| gain, pad to mix, 2.45 GHz (dB) | at least 13 | 17.81 | 18.17 | 18.72 | 17.42 |
+| gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 15.91 | 16.02 | 16.32 | 15.99 |
+| NF at 2.45 GHz (dB) | at most 5 | 3.10 | 4.01 | 2.78 | 2.43 |
+| input P1dB at 2.45 GHz (dBm) | at least -22 | -19.4 | -20.7 | -20.3 | -19.5 |
+| mu, least from 0.1 to 10 GHz | at least 1 | 1.36 | 1.29 | 1.33 | 1.50 |
+| test mode: gain error (dB) | at most 2 | 0.02 | 0.44 | 0.21 | 0.32 |
+| supply current, test mode (mA) | at most 12 | 10.13 |  |  |  |
+| whole macro with controller, gain (dB) | at least 15 | 17.68 |  |  |  |
+| whole macro with controller, gain (dB) | at least 13 | 17.68 | 17.98 | 18.58 | 17.32 |
+| model: gain error against the transistors (dB) | at most 1 | 0.006 | 0.007 | 0.008 | 0.006 |
+| code held: S11 (dB) | at most -8 | -17.4 | -16.0 | -15.5 | -18.3 |
+| code held: gain (dB) | at least 13 | 17.81 | 19.13 | 18.34 | 16.52 |
+| code held: gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.84 | 17.25 | 15.76 | 14.30 |
+| code held: NF (dB) | at most 5 | 2.52 | 2.59 | 4.24 | 3.82 |
+| code held: input P1dB (dBm) | at least -22 | -19.8 | -20.9 | -19.4 | -17.4 |
+| test mode: smaller change at -30 dBm (mV) | at least 3 | 4.9 | 4.1 | 5.1 | 4.6 |
+| test mode: first window after (time constants) | at least 5 | 8.1 | 6.0 | 8.5 | 10.3 |
+| test mode: gap between windows (time constants) | at least 1 | 2.3 | 1.7 | 2.4 | 2.9 |
+| test mode: ratio drift between windows (dB) | at most 0.05 | 0.006 | 0.010 | 0.011 | 0.003 |
+| test mode: overshoot after the source step (%) | at most 25 | 2.4 | 0.7 | 2.0 | 5.0 |
+| model: own gain (dB) | at least 13 | 17.80 | 18.16 | 18.71 | 17.41 |
+| trim code | at least 3 and at most 28 | 16 | 15 | 11 | 15 |
+| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 159 |
+| cmp edges later than 400 ns after a code step | at most 0 | 0 | 0 | 0 | 0 |
+| whole macro, cmp edges after trim_done | at most 0 | 0 | 0 | 0 | 0 |
+| whole macro, gain drift between windows (dB) | at most 0.05 | 0.0046 | 0.0034 | 0.0033 | 0.0003 |
+
+### Over mismatch
+
+Ten fixed-seed mismatch samples a corner, with the trim search run on each sample.
+
+| row | limit | corner | samples | least | greatest |
+|---|---|---|---|---|---|
+| gain at 2.45 GHz (dB) | at least 13 | tt | 10 | 17.71 | 17.93 |
+| test-mode gain error (dB) | at most 2 | tt | 10 | 0.00 | 0.18 |
+| first-stage current after trim (mA) | reported | tt | 10 | 4.00 | 4.69 |
+| first-stage current after trim (mA) | reported | ss_hot | 10 | 4.18 | 4.82 |
+| first-stage current after trim (mA) | reported | ss_cold | 10 | 2.67 | 3.29 |
+| first-stage current after trim (mA) | reported | ff_cold | 10 | 3.39 | 4.05 |
+| first-stage current at code 16 (mA) | reported | tt | 10 | 4.00 | 4.53 |
+| first-stage current at code 16 (mA) | reported | ss_hot | 10 | 4.34 | 4.82 |
+| first-stage current at code 16 (mA) | reported | ss_cold | 10 | 3.33 | 3.88 |
+| first-stage current at code 16 (mA) | reported | ff_cold | 10 | 3.50 | 4.05 |
+| trim code | at least 3 and at most 28 | tt | 10 | 15 | 17 |
+| sigma of the trim code (LSB) | at most 1 | tt, sigma of 10 |  | 0.70 | 0.70 |
+
+### Design margins
+
+Stretch rows gate nothing. They are the targets of the design review, printed beside the limits.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -10 (stretch) | -19.2 |  |  |  |
+| NF at 2.45 GHz (dB) | at most 4 (stretch) | 3.10 |  |  |  |
+| gain at 2.45 GHz, low end of the target (dB) | at least 17 (stretch) | 17.81 |  |  |  |
+| gain at 2.45 GHz, high end of the target (dB) | at most 18 (stretch) | 17.81 |  |  |  |
+| input P1dB, 3 dB inside the limit (dBm) | at least -19 (stretch) | -19.4 | -20.7 | -20.3 | -19.5 |
+| NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 3.10 | 4.01 | 2.78 | 2.43 |
+| code held: NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 2.52 | 2.59 | 4.24 | 3.82 |
+
+### Trim controller
+
+The self-checking bench and reset test run in Icarus; the flow is OpenROAD-flow-scripts on sky130hd, timed with a 5 % derate at the hot slow library (ss_100C_1v60) and the cold fast one (ff_n40C_1v95). The cold slow library (ss_n40C_1v60) gives 8.89 and 0.65 ns in the flow's log.
+
+| row | limit | figure |
+|---|---|---|
+| controller bench failures | at most 0 | 0 |
+| outputs unknown after reset | at most 0 | 0 |
+| routing violations | at most 0 | 0 |
+| setup slack, ss_100C_1v60 (ns) | at least 0 | 9.19 |
+| hold slack, ss_100C_1v60 (ns) | at least 0 | 0.64 |
+| setup slack, ff_n40C_1v95 (ns) | at least 0 | 9.66 |
+| hold slack, ff_n40C_1v95 (ns) | at least 0 | 0.16 |
+
+### Extracted, schematic and model side by side
+
+| figure | netlist | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S11, worst 2.2 to 2.7 GHz (dB) | extracted | -19.2 | -17.3 | -15.4 | -17.1 |
+| S11, worst 2.2 to 2.7 GHz (dB) | schematic | -19.7 | -16.8 | -15.6 | -19.2 |
+| S11, worst 2.2 to 2.7 GHz (dB) | model | -18.6 | -16.9 | -15.5 | -15.9 |
+| gain at 2.45 GHz (dB) | extracted | 17.81 | 18.17 | 18.72 | 17.42 |
+| gain at 2.45 GHz (dB) | schematic | 19.26 | 19.65 | 20.35 | 18.75 |
+| gain at 2.45 GHz (dB) | model | 17.80 | 18.16 | 18.71 | 17.41 |
+| gain at 2.2 and 2.7 GHz (dB) | extracted | 15.91 | 16.02 | 16.32 | 15.99 |
+| gain at 2.2 and 2.7 GHz (dB) | schematic | 17.64 | 17.85 | 18.25 | 17.57 |
+| gain at 2.2 and 2.7 GHz (dB) | model | 15.48 | 15.49 | 15.73 | 15.79 |
+| NF at 2.45 GHz (dB) | extracted | 3.10 | 4.01 | 2.78 | 2.43 |
+| NF at 2.45 GHz (dB) | schematic | 2.82 | 3.60 | 2.48 | 2.23 |
+| NF at 2.45 GHz (dB) | model | 3.18 | 4.12 | 2.87 | 2.46 |
+| input P1dB (dBm) | extracted | -19.4 | -20.7 | -20.3 | -19.5 |
+| input P1dB (dBm) | schematic | -20.7 | -21.9 | -21.5 | -21.1 |
+| input P1dB (dBm) | model | -19.4 | -20.7 | -20.3 | -19.6 |
+| mu, 0.1 to 10 GHz | extracted | 1.36 | 1.29 | 1.33 | 1.50 |
+| mu, 0.1 to 10 GHz | schematic | 1.36 | 1.30 | 1.34 | 1.51 |
+| test-mode gain error (dB) | extracted | 0.02 | 0.44 | 0.21 | 0.32 |
+| test-mode gain error (dB) | schematic | 0.61 | 0.07 | 0.07 | 1.64 |
+
+The extracted core has 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz. The schematic's test-mode error uses the calibration taken on the extracted core, so it shows how far the schematic's ratio lies from it.
+
+### Corner crossings
+
+Run once outside CI by `python3 benches/crossings.py` (extracted core, schematic bias, comparator and detector), after the ground tie of stage 2 and the detector's redesign; the testmode rows were run again with the final reading windows (`signoff sim build/crossings/crossings.toml testmode --corner ss_cold_low_rc,ff_hot_high_rc`):
+
+| bench | ss, -40 C, 1.62 V, low R and C | ff, 105 C, 1.62 V, high R and C |
+|---|---|---|
+| ac: S11, gain, edge gain (dB), mu | -21.1, 17.2, 15.9, 1.38 | -15.6, 17.2, 14.5, 1.37 |
+| noise: NF (dB) | 2.62 | 4.03 |
+| p1db: IP1dB (dBm) | -20.8 | -18.0 |
+| trim: code, core current (mA), vbp (V) | 19, 3.98, 0.65 | 15, 4.02, 0.95 |
+| step: settling (ns), late cmp edges | 73, 0 | 131, 0 |
+| testmode: time constant (ns), windows open after (time constants), smallest change (mV), error (dB) | 34, 10.3, 4.5, 0.35 | 63, 5.6, 5.0, 0.50 |
+
+Every locked row of these benches holds at both crossings. The IP1dB margin (-19 dBm, a stretch row) is missed at the cold one.
+
+At the two ends of the trim range (ss, 105 C, 1.62 V, low R and C; ff, -40 C, 1.98 V, high R and C) the search ends at codes 24 and 9, leaving four codes or more to either end.
+
+## Typical curves
+
+Drawn by `make figures` from the waveform files of the same sign-off run, on the extracted core.
+
+![S11 and gain against frequency](datasheet/s11_gain.png)
+
+The NF across the band comes from the model bench's noise run of the extracted core (2.0 to 2.9 GHz), which agrees with the noise bench at 2.45 GHz at every corner. The NF row applies at 2.45 GHz only. At the top of the band the NF rises to 3.75 dB at tt and 5.12 dB at ss_hot (2.7 GHz).
+
+![NF against frequency](datasheet/nf.png)
+
+![Output against input power](datasheet/p1db.png)
+
+![Trim code and core current](datasheet/trim.png)
+
+![Test-mode readings against gain](datasheet/testmode.png)
+
+The output in the P1dB plot is the amplitude at mix in dBV, because mix drives the switch pair and not a 50 ohm load. The test-mode plot shows the gain the tester would compute from the metered changes against the transistors' gain of the same transient.
+
+## Trim
+
+The trim must run once after power-up, with vdd and ibias settled. A search anywhere in -40 to 105 C serves the whole range, so the code is then held (the held rows above trim at one end of the range and run at the other).
+
+1. Release rst_n. The code is 10000 and trim_done is low.
+2. Run trim_clk at 1 to 10 MHz and raise trim_start for at least two clock periods. A start during a search restarts it.
+3. The controller enables the comparator, waits one step of eight clocks for it to wake, then decides one bit a step, MSB first, eight clocks a step. Each decision reads the comparator six clocks after the code changed, which covers its 400 ns settling at 10 MHz.
+4. trim_done rises after the fifth step, 48 clocks after the synchronised start edge (5.05 us after trim_start at 10 MHz in the whole-macro bench). The comparator is then disabled and draws no current, and the code is held until the next start or reset.
+
+An RF signal may be present during the search; the whole-macro bench trims with -30 dBm at 2.45 GHz on the pad and finds the operating-point search's code at every corner. A search that starts because trim_start is already high when rst_n is released is intended.
+
+## Test mode
+
+In test mode the tester measures the pad-to-mixer gain with a CW source at 2.45 GHz and a DC meter of 0.1 mV resolution.
+
+1. Set test_en high. det, det_in and det_ref come out of vss.
+2. With the source off, read det - det_ref and det_in - det_ref.
+3. Apply -30 dBm and read both differences again.
+4. Take the changes dV_det and dV_in (source on minus source off), which removes the followers' offsets.
+5. The gain is 10 log10(dV_det / dV_in) + 16.76 dB.
+
+Each reading must wait at least five time constants of the detector after the source is switched (at most 58 ns at the corners and 63 ns at the crossings, so 0.35 us is enough). At -30 dBm each change is 4.1 mV or more at the corners, so the meter's rounding moves the gain by at most about 0.2 dB. The offset of 16.76 dB is the calibration (`benches/testmode_calibration.txt`), taken once from the testmode bench at tt on the extracted core; CI makes it again from its own tt run and fails on any difference. The detector draws about 1.2 mA from vdd while test_en is high.
+
+## Behavioural model
+
+`model/lna.va` is a Verilog-A model of the macro for receiver simulations without the kit. `make model` compiles it with OpenVAF into `build/model/lna.osdi`, which ngspice loads with `pre_osdi`. Its pins are in (the pad), out (mix), vdd and gnd, and it is used with the board coils inside, so a receiver bench connects a 50 ohm source to in and its mixer to out:
+
+```
+Nlna rf_in mix vdd 0 lna_fit
+.model lna_fit lna cin=... (one card a corner, written by the model bench)
+```
+
+The model contains the two-resonator match as lumped elements, M1 as a degenerated transconductor with its Cgs, the out1 pole, stage 2 as a transconductor that saturates as vlim tanh(v/vlim), the output resistance and Co, and equivalent input noise sources for the NF and its slope. The trim code is a parameter. It sets the core current, drawn from vdd, and M1's gm, and below a headroom knee the cascode passes only part of M1's signal current to out1, which is how the gain turns over at the top codes at ss_hot (`doc/notes/model-code-law.md`).
+
+The `model` bench of every sign-off run fits a card at each corner from the transistor runs of the extracted core (ac across the band, `.noise`, an eight-step compression sweep, and gain and core current at every code from 0 to 31), runs the compiled model, and prints its figures beside the transistors'. The gain at 2.45 GHz at the trimmed code is a fitted point, so the band edges, S11, NF, IP1dB and the sweep against code are the real comparison.
+
+| figure, model against transistors | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain at 2.45 GHz, error (dB) | 0.006 | 0.007 | 0.008 | 0.006 |
+| gain against code 0 to 31, worst error (dB) | 0.048 | 0.116 | 0.030 | 0.031 |
+| core current against code 0 to 31, worst error (%) | 0.044 | 0.169 | 0.019 | 0.175 |
+
+The model's S11, edge gain, NF and IP1dB stand beside the transistors' in the side-by-side table of [Electrical characteristics](#electrical-characteristics). The model's worst S11 in the band lies 0.6 dB above the transistors' at tt and 1.2 dB above at ff_cold, and its edge gain 0.2 to 0.6 dB below.
+
+### Parameters
+
+The fitted cards of the sign-off run, printed by `make model-table RUN=...`. The coils, R1, C23, R_B, R_L and Co are fixed at the drawn or board values. Where the headroom knee is not reached (tt, ss_cold and ff_cold) the knee parameters only shape the flattening of the gain at the top codes and have no physical meaning.
+
+| parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cin | 148.48 fF | 144.56 fF | 144.67 fF | 99.323 fF |
+| c01 | 1.3685 pF | 1.5116 pF | 1.5272 pF | 1.2013 pF |
+| l1 | 2.7 nH | 2.7 nH | 2.7 nH | 2.7 nH |
+| c1 | 401.39 fF | 450.12 fF | 431.97 fF | 367.99 fF |
+| r1 | 1.2469 kohm | 1.2469 kohm | 1.2469 kohm | 1.2469 kohm |
+| c12 | 638.18 fF | 703.98 fF | 718.55 fF | 577.34 fF |
+| l2 | 2.575 nH | 2.575 nH | 2.575 nH | 2.575 nH |
+| c2 | 956.56 fF | 1.0445 pF | 1.0366 pF | 1.0205 pF |
+| r2 | 258.59 ohm | 227.56 ohm | 231.74 ohm | 206.3 ohm |
+| c23 | 8.32 pF | 8.32 pF | 8.32 pF | 8.32 pF |
+| rb | 20 kohm | 20 kohm | 20 kohm | 20 kohm |
+| cgs | 550.37 fF | 518.5 fF | 487.34 fF | 347.15 fF |
+| ls | 900 pH | 900 pH | 900 pH | 900 pH |
+| gm | 78.184 mS | 108.07 mS | 100.82 mS | 63.415 mS |
+| code | 16 | 15 | 11 | 15 |
+| base_units | 8 LSB | 8 LSB | 8 LSB | 8 LSB |
+| core_current | 4.2462 mA | 4.5458 mA | 3.5531 mA | 3.7923 mA |
+| current_exponent | 879.71e-3 | 897.09e-3 | 927.21e-3 | 857.93e-3 |
+| gm_exponent | 841.09e-3 | 847.11e-3 | 899.29e-3 | 632.77e-3 |
+| rl | 170 ohm | 170 ohm | 170 ohm | 170 ohm |
+| cl | 692.34 fF | 746.44 fF | 761.38 fF | 624.84 fF |
+| cascode_knee | 1.5075 V | 700.94 mV | 1.62 V | 1.6346 V |
+| m1_knee | 1.6377 V | 886.69 mV | 822.89 mV | 1.8382 V |
+| knee_width | 12.56 mV | 30.786 mV | 334.64 mV | 33.212 mV |
+| pass_voltage | 2.6927 V | 28.627 mV | 1.7177 V | 4.4618 V |
+| pass_exponent | 1.7351 | 406.14e-3 | 3.7021 | 932.69e-3 |
+| sag_voltage | 6.0631 V | 1.3372 V | 2.8888 V | 3.8112 V |
+| g2 | 25.811 mS | 21.993 mS | 25.183 mS | 29.959 mS |
+| vlim | 282.82 mV | 253.68 mV | 253.68 mV | 261.21 mV |
+| rout | 54.111 ohm | 61.702 ohm | 55.715 ohm | 49.679 ohm |
+| cout | 433.44 fF | 389.15 fF | 359.86 fF | 478.79 fF |
+| co | 10.19 pF | 10.19 pF | 10.19 pF | 10.19 pF |
+| noise_voltage | 452.59 pV/rtHz | 466.96 pV/rtHz | 416.07 pV/rtHz | 397.17 pV/rtHz |
+| noise_current | 1.5702 pA/rtHz | 0 A/rtHz | 0 A/rtHz | 3.8903 pA/rtHz |
+
+### Trim-code sweep
+
+`make model-trim RUN=build/signoff/lna` runs the compiled model at every code from 0 to 31 at each corner and writes the model's and the transistors' gain and core current to `build/records/trim_<corner>.csv`.
+
+| corner | trimmed code | transistor gain at code 0 / 8 / 16 / 24 / 31 (dB) | peak gain (dB) at code | core current at code 0 / 16 / 31 (mA) | model's worst gain error (dB) | model's worst current error (%) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 15.4 / 17.2 / 17.8 / 18.0 / 17.9 | 18.00 at 25 | 1.61 / 4.21 / 6.35 | 0.048 | 0.044 |
+| ss_hot | 15 | 15.8 / 18.1 / 17.9 / 11.5 / 8.9 | 18.36 at 12 | 1.69 / 4.53 / 6.29 | 0.116 | 0.169 |
+| ss_cold | 11 | 15.8 / 18.3 / 19.2 / 19.6 / 19.5 | 19.60 at 26 | 1.28 / 3.54 / 5.51 | 0.030 | 0.019 |
+| ff_cold | 15 | 15.7 / 17.1 / 17.5 / 17.6 / 17.5 | 17.56 at 24 | 1.47 / 3.73 / 5.49 | 0.030 | 0.175 |
+
+The record passed at every corner. Away from ss_hot the gain rises by 2 to 4 dB from code 0 to the trimmed code and then flattens, which is what the constant-gm trim relies on. At ss_hot it turns over at code 12 and falls below the specification's 13 dB from code 23 on (see [Limitations](#limitations)).
+
+![Gain and core current against the trim code](datasheet/trim_sweep.png)
+
+### Two-tone IIP3
+
+`make model-iip3 RUN=build/signoff/lna RECORD_JOBS=4` drives the model at each corner with two tones at 2449.5 and 2450.5 MHz, -50 to -35 dBm a tone in 3 dB steps, into the mixer fixture. Each power is a 4 us transient whose last 2 us (two periods of the tone spacing) go through a DFT. The mixer fixture makes third-order products of its own, near -112 dBm at -50 dBm a tone at tt, so every power is run again with stage 2 made linear and those products are subtracted (`doc/notes/model-iip3-record.md`). The record fails when the slope of the fundamental leaves 1 +/- 0.1 or that of IM3 leaves 3 +/- 0.3. It is a record of the model, not of the transistors, whose two-tone run is too long for CI.
+
+| corner | IIP3 (dBm a tone) | slope of the fundamental | slope of IM3 | IIP3 above the model's input P1dB (dB) |
+|---|---|---|---|---|
+| tt | -10.9 | 0.990 | 2.974 | 8.5 |
+| ss_hot | -11.9 | 0.989 | 2.972 | 8.8 |
+| ss_cold | -11.7 | 0.984 | 2.960 | 8.6 |
+| ff_cold | -11.2 | 0.991 | 2.977 | 8.4 |
+
+The record passed at every corner (`make model-iip3 RUN=build/signoff/lna RECORD_JOBS=4`, 13 minutes). The products lie at 180 degrees from the tones' own product, and the one-tone floor lies 45 dB or more under the lowest IM3. The mixer fixture's own products that were taken out ran from -124 to -78 dBm over the powers and corners.
+
+![Two-tone products](datasheet/two_tone.png)
+
+## Touchstone files
+
+`make touchstone` writes the two-port S-parameters of the extracted macro at every corner into `build/touchstone/lna_<corner>.s2p` (Touchstone 1.0, 0.1 to 10 GHz in 10 MHz steps, real and imaginary parts). They come from the ac bench's forward and reverse runs of a sign-off run (`RUN=`, by default `build/signoff/lna`), with the board coils, pads and bond wires in place and the code trimmed at that corner. Port 1 is rf_in and port 2 is mix, both referred to 50 ohm, with the mixer removed. Each file's comment lines name the corner, the trim code, the cells that were extracted and the run folder.
+
+Note that S21 in these files is the gain into 50 ohm (12.6 dB at 2.45 GHz at tt) and not the gain into the mixer. The input match also depends on the load at mix, because the bond wires couple the output back to the input (S12 about -31 dB at 2.45 GHz at tt). With mix at 50 ohm the worst S11 in the band is -10.8/-9.5/-8.3/-10.7 dB (tt/ss_hot/ss_cold/ff_cold), against -19.2/-17.3/-15.4/-17.1 dB with the mixer in place. Terminated in the mixer's impedance (the model bench's load run) the files give the S11 row's curves again. A receiver simulation must therefore load port 2 with its own mixer, not with 50 ohm.
+
+## Layout
+
+The match, cascode, stage 2, trim DAC and replica are drawn with gdstk in the sky130 layers (`make layout`) and pass Magic and KLayout DRC and netgen LVS in their own sign-off configurations. The bias, comparator and detector are not drawn. They are simulated as schematics with estimated wire loads, and the macro has no top-level layout yet.
+
+| cell | width x height (um) | area (mm2) |
+|---|---|---|
+| lna_match | 224.8 x 29.0 | 0.0065 |
+| lna_cascode | 132.6 x 85.2 | 0.0113 |
+| lna_stage2 | 99.6 x 144.5 | 0.0144 |
+| trim_dac | 103.4 x 134.7 | 0.0139 |
+| trim_replica | 97.1 x 20.1 | 0.0020 |
+
+![lna_match](layout/lna_match.png) ![lna_cascode](layout/lna_cascode.png) ![lna_stage2](layout/lna_stage2.png) ![trim_dac](layout/trim_dac.png) ![trim_replica](layout/trim_replica.png)
+
+## Limitations
+
+- The input P1dB meets the specification's -22 dBm at every corner but misses the -19 dBm design margin of the review (-19.4 to -20.7 dBm). It is printed as a stretch row.
+- The detector draws about 1.2 mA in test mode, against a planned 0.3 mA, because its amplifiers were made faster so that the readings settle in tens of nanoseconds (`doc/notes/detector-settling.md`). The supply row still holds (10.13 mA against 12 mA).
+- At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row, but the rows over mismatch were run at tt only, where the code spreads by 0.70 LSB (sigma). The trim's range against the first stage's headroom is the first point to take up in a next revision.
+- The input match depends on the load at mix, because the bond wires couple the output back to the input (S12 about -31 dB at 2.45 GHz at tt). With mix at 50 ohm the worst S11 in the band is -8.3 dB at ss_cold (see [Touchstone files](#touchstone-files)).
+- The NF row applies at 2.45 GHz. At ss_hot the NF reaches 5.1 dB at 2.7 GHz, the top of the band (model bench's noise run of the extracted core).
+- Noise in the test mode and during the search is not simulated (ngspice has no periodic noise analysis).
+
+## Where the figures come from
+
+Every figure of this datasheet comes from one of these runs. The circuit and layout files are the same in all of them except the crossings, which were run before the output capacitor's array was moved in the layout of stage 2 (its extracted capacitance changed by 0.05 aF).
+
+| figures | netlist | run |
+|---|---|---|
+| rows at the corners and over mismatch, the controller's bench and flow, the model bench | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of 8db8e96 (`make test`, so `signoff run signoff/lna.toml`), exit 0, 41 minutes (2459 s) on 8 cores |
+| schematic column | schematic with estimated wire loads | `signoff sim signoff/lna.toml ac noise p1db testmode trim --schematic --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at 26bb08d |
+| model figures and parameters | compiled Verilog-A model, fitted on the extracted core | the model bench of the same sign-off run |
+| trim-code sweep and IIP3 records | compiled Verilog-A model | `make records RUN=build/signoff/lna RECORD_JOBS=4` on that sign-off run |
+| Touchstone checks | extracted core | `make touchstone RUN=build/signoff/lna` on that sign-off run |
+| curves | extracted core, and the model for the records | `make figures RUN=build/signoff/lna` on that sign-off run and its records |
+| corner crossings | extracted core | `python3 benches/crossings.py` at d78844b |
+
+The tables of [Electrical characteristics](#electrical-characteristics) and the side-by-side table were printed by `python3 doc/datasheet_tables.py --run build/signoff/lna --schematic FOLDER`, FOLDER being the schematic run's output folder, and the parameter table by `make model-table`. The sign-off labels the macro's rows "on the schematic" because `signoff/lna.toml` is of kind models; the netlists that it simulated for the five drawn cells were the extracted ones.
