@@ -123,7 +123,11 @@ def test_missing_or_garbled_run_inputs_fail(tmp_path):
         records.trim_record(tmp_path / "run", "tt", out)
 
 
-def test_record_command_fails_on_a_missing_corner(tmp_path, capsys):
+def test_record_command_fails_on_a_missing_corner(tmp_path, capsys, monkeypatch):
+    # a stand-in for the compiled model, so the corner check is reached without a build
+    osdi = tmp_path / "lna.osdi"
+    osdi.write_bytes(b"")
+    monkeypatch.setattr(records, "OSDI", osdi)
     corner_run(tmp_path)
     status = records.main(["trim", "--run", str(tmp_path / "run"), "--corners", "ff_cold",
                            "--out", str(tmp_path / "records")])
