@@ -49,7 +49,7 @@ The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold
 
 Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.94 dB, the code from 15 to 17 (sigma 0.70 LSB), and the test-mode error stays at 0.17 dB or less. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.01 dB and held NF at most 4.24 dB (4.5, met), IP1dB -19.4 to -20.7 dBm against -19 dBm (missed at every corner; printed as a stretch row).
 
-The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, and shows no cmp edge after it. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.19 and 0.64 ns with the hot slow library (ss_100C_1v60), 8.89 and 0.65 ns with the cold slow one (ss_n40C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone took 41 minutes (2459 s) on 8 cores, against the 30-minute aim. The same benches ran 1.3 to 1.8 times longer than in the whole run of 1478e7c, which took 29 minutes (the p1db bench at tt took 139 s alone against 105 s under full load then), and the model bench's code sweep and its fault add about 3 minutes of work. Before the detector's redesign the run took 62 to 69 minutes (`doc/notes/detector-settling.md`).
+The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, and shows no cmp edge after it. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.19 and 0.64 ns with the hot slow library (ss_100C_1v60), 8.89 and 0.65 ns with the cold slow one (ss_n40C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone took 41 minutes (2459 s) on 8 cores, and a run of 5f0c82d (same circuits and benches) 33 minutes (1977 s), against the 30-minute aim. The same benches ran 1.3 to 1.8 times longer than in the whole run of 1478e7c, which took 29 minutes (the p1db bench at tt took 139 s alone against 105 s under full load then), and the model bench's code sweep and its fault add about 3 minutes of work. Before the detector's redesign the run took 62 to 69 minutes (`doc/notes/detector-settling.md`).
 
 The datasheet (`doc/datasheet.md`) gives every row with the extracted, schematic and model figures side by side, the main curves, the trim and test-mode procedures, the model's parameters and records (trim-code sweep and two-tone IIP3), the Touchstone files and the corner crossings.
 

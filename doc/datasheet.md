@@ -369,7 +369,7 @@ Every figure of this datasheet comes from one of these runs. The circuit and lay
 
 | figures | netlist | run |
 |---|---|---|
-| rows at the corners and over mismatch, the controller's bench and flow, the model bench | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of 8db8e96 (`make test`, so `signoff run signoff/lna.toml`), exit 0, 41 minutes (2459 s) on 8 cores |
+| rows at the corners and over mismatch, the controller's bench and flow, the model bench | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of 8db8e96 (`make test`, so `signoff run signoff/lna.toml`), exit 0, 41 minutes (2459 s) on 8 cores; a run of 5f0c82d, with the same circuits and benches, took 33 minutes |
 | schematic column | schematic with estimated wire loads | `signoff sim signoff/lna.toml ac noise p1db testmode trim --schematic --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at 26bb08d |
 | model figures and parameters | compiled Verilog-A model, fitted on the extracted core | the model bench of the same sign-off run |
 | trim-code sweep and IIP3 records | compiled Verilog-A model | `make records RUN=build/signoff/lna RECORD_JOBS=4` on that sign-off run |
