@@ -85,7 +85,7 @@ RUN ?= build/signoff/lna
 # RECORDS ON THE MODEL, NOT RUN IN CI
 # model-trim and model-iip3 are records: they run the fitted cards of a sign-off
 # run (RUN/spec/model/CORNER) and write build/records/.
-RECORD_CORNERS ?= tt ss_hot ss_cold ff_cold
+RECORD_CORNERS ?=
 RECORD_JOBS ?= 1
 
 # Both records run even when the first fails; either failing fails the target.
@@ -94,10 +94,10 @@ records: model
 	$(MAKE) --no-print-directory model-iip3 || status=1; exit $$status
 
 model-trim: model
-	$(PYTHON) benches/records.py trim --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
+	$(PYTHON) benches/records.py trim --run $(RUN) $(if $(RECORD_CORNERS),--corners $(RECORD_CORNERS)) --jobs $(RECORD_JOBS) --out build/records
 
 model-iip3: model
-	$(PYTHON) benches/records.py iip3 --run $(RUN) --corners $(RECORD_CORNERS) --jobs $(RECORD_JOBS) --out build/records
+	$(PYTHON) benches/records.py iip3 --run $(RUN) $(if $(RECORD_CORNERS),--corners $(RECORD_CORNERS)) --jobs $(RECORD_JOBS) --out build/records
 
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.

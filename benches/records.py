@@ -18,11 +18,12 @@ if __name__ == "__main__":
 
 import rf
 from benches import model as bench
+from benches.corners import specification_corners
 from model import fit
 from rf import intermod
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = tuple(specification_corners())
 CARD = bench.CARD
 SWEEP = bench.SWEEP
 OSDI = ROOT / "build/model/lna.osdi"

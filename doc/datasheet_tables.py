@@ -9,10 +9,11 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.corners import specification_corners  # noqa: E402
 from benches.runlog import printed_figures  # noqa: E402
 from rf import MeasurementError  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = tuple(specification_corners())
 CONFIG = Path("signoff/lna.toml")
 SAMPLE = re.compile(r"^\w+ sample \d+$")
 
