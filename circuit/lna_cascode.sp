@@ -16,7 +16,7 @@ XM1_9 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.7
 XM1_10 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XM1_11 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XM1_12 d1 g1 src vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-* a quarter of M1 keeps out1 and the cascode node small, with 0.15 V of Vds margin on M1 at ss_cold
+* a sixth of M1 keeps out1 and the cascode node small, with 0.15 V of Vds margin on M1 at ss_cold
 * two rows of 20 fingers of 4 um over M1, with the cascode node on the inner columns
 XM2_1 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=12.76 as=11.6 pd=94.38 ps=85.8
 XM2_2 out1 vcas d1 vss_rf sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=12.76 as=11.6 pd=94.38 ps=85.8
