@@ -215,10 +215,12 @@ def test_nf_at_a_frequency_other_than_the_centre(tmp_path):
 
 def test_noise_post_prints_nf_and_contributors(run_deck, capsys):
     folder, values = run_deck("pi_attenuator_noise_bench.sp")
+    # a sign-off run folder holds the deck that ran as run.sp
+    shutil.copy(CASES / "pi_attenuator_noise_bench.sp", folder / "run.sp")
     noise_post.main(folder)
     out = capsys.readouterr().out
     assert re.search(r"(?m)^nf_db = 6\.000$", out)
-    assert set(re.findall(r"(?m)^(rs\w+)\s+[0-9.]+ %", out)) == {"rse", "rsh1", "rsh2"}
+    assert set(re.findall(r"(?m)^(rs\w+)\s+1\s+[0-9.]+ %", out)) == {"rse", "rsh1", "rsh2"}
 
 
 # COMPRESSION
