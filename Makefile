@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
+.PHONY: all tables match match-table dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
 	touchstone model-table figures model-trim model-iip3 records clean
 
 all: rtl layout model check-generated
@@ -18,6 +18,11 @@ match:
 
 dac:
 	$(PYTHON) sizing/dac_array.py
+
+# The match's drawn and extracted capacitances against its J-parameter targets
+match-table: layout
+	$(SIGNOFF) extract signoff/lna_match.toml lna_match
+	$(PYTHON) sizing/match.py --extracted build/extracted/lna_match.spice
 
 steps:
 	$(PYTHON) benches/steps.py
@@ -56,18 +61,21 @@ pytest:
 	$(PYTHON) -m pytest tests -q
 
 # Every configuration runs, side by side, each into its own log; the logs are
-# printed in order and any failure fails the target.
+# printed in order with each run's wall time, and any failure fails the target.
 signoff:
 	@mkdir -p build/signoff-logs
 	@pids=""; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+		( start=$$(date +%s); $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; status=$$?; \
+		  echo $$(( $$(date +%s) - start )) > build/signoff-logs/$$name.seconds; exit $$status ) & \
+		pids="$$pids $$!:$$name"; \
 	done; \
 	status=0; for entry in $$pids; do \
 		name=$${entry#*:}; \
 		wait $${entry%%:*} || status=1; \
-		echo "== $(SIGNOFF) run signoff/$$name.toml"; cat build/signoff-logs/$$name.log; \
+		echo "== $(SIGNOFF) run signoff/$$name.toml ($$(cat build/signoff-logs/$$name.seconds) s)"; \
+		cat build/signoff-logs/$$name.log; \
 	done; \
 	exit $$status
 
@@ -76,7 +84,8 @@ pending:
 	@cat signoff/pending
 
 # MAIN JOB: WHOLE MACRO WITH THE CONTROLLER AT TYPICAL
-system: rtl
+# The bench simulates the drawn cells as extracted and loads the compiled model.
+system: rtl layout model
 	$(SIGNOFF) sim signoff/lna.toml system --corner tt
 
 # Run folder read by the records, touchstone, model-table and figures

@@ -11,7 +11,10 @@ from pathlib import Path
 import rf
 
 FREQUENCY = 2.45e9
-WINDOWS = ((6.60e-6, 6.65e-6), (6.70e-6, 6.75e-6))  # after the bias has settled from the RF step at 6.5 us
+# M1's gate settles from the last code change through R_B into C23. The first window opens five of its
+# time constants after trim_done and the second one later; the step bench holds the constant to GATE_TAU_S.
+WINDOWS = ((7.95e-6, 8.00e-6), (8.30e-6, 8.35e-6))
+GATE_TAU_S = 320e-9
 START_S = 1.3e-6
 DISABLE_S = 100e-9  # the disabled comparator pulls cmp low within this of trim_done
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|mismatched|can not be reused|simulation\(s\) aborted|timestep too small")
@@ -72,6 +75,13 @@ def main():
     done_at = rf.first_rise(time, vectors["v(trim_done)"], supply / 2, after=START_S)
     print(f"done_us = {1e6 * done_at:.3f}")
     print(f"late_toggles = {rf.edges_after(time, vectors['v(xdut.cmp)'], supply / 2, done_at + DISABLE_S)}")
+
+    opens = WINDOWS[0][0] - done_at
+    gap = WINDOWS[1][0] - WINDOWS[0][0]
+    print(f"window_open_taus = {opens / GATE_TAU_S:.2f}")
+    print(f"window_gap_taus = {gap / GATE_TAU_S:.2f}")
+    if opens < 5 * GATE_TAU_S:
+        sys.exit(f"trim_done at {1e6 * done_at:.3f} us leaves the first window {1e9 * opens:.0f} ns, under five time constants")
 
     gains = []
     for window in WINDOWS:

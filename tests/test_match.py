@@ -67,3 +67,42 @@ def test_omega_slip_ruins_the_match(loads):
     values = committed_values()
     slipped = {name: value * (2 * math.pi if name in ("c01", "cr1", "c12", "cr2") else 1) for name, value in values.items()}
     assert match.worst_db(slipped, loads, match.BAND) > -5.0
+
+
+EXTRACTED = """* lna_match, extracted by Magic
+.subckt lna_match rf_in res1 res2 g1 vss_rf
+X0 rf_in res1 sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X1 res1 vss_rf sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X2 res2 res1 sky130_fd_pr__cap_mim_m3_1 l=15 w=15
+X3 res2 vss_rf sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X4 res2 g1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X5 res2 g1 sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+Cw0 g1 res2 1e-13
+Cw1 res1 vss_rf 2e-14
+.ends lna_match
+"""
+
+
+def known_values():
+    return {name: count * match.mim_plate_farad(side, side) for name, (count, side) in
+            {"c01": (1, 20), "cr1": (1, 10), "c12": (1, 15), "cr2": (1, 5), "c23": (2, 25)}.items()}
+
+
+def test_extracted_table_against_known_plates():
+    values = known_values()
+    rows = {row["name"]: row for row in match.extracted_table(values, EXTRACTED)}
+    assert rows["c12"]["gap"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["c23"]["overlap"] == pytest.approx(2 * 625 * 84.03e-18)
+    assert rows["c23"]["extracted"] == pytest.approx(values["c23"] + 1e-13)
+    assert rows["c23"]["gap"] == pytest.approx(1e-13 / values["c23"])
+    assert rows["cr1"]["gap"] == pytest.approx(2e-14 / values["cr1"])
+    assert rows["cr1"]["gap_less_overlap"] == pytest.approx((2e-14 - 100 * 84.03e-18) / values["cr1"])
+
+
+def test_extracted_table_fails_on_missing_or_garbled_input():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        match.extracted_table(known_values(), "* nothing here\n")
+    with pytest.raises(ValueError, match="no MIM between res2 and g1"):
+        match.extracted_table(known_values(), EXTRACTED.replace("res2 g1 sky130", "res2 vss_rf sky130"))
+    with pytest.raises(ValueError, match="unreadable capacitor"):
+        match.extracted_table(known_values(), EXTRACTED.replace("Cw1 res1 vss_rf 2e-14", "Cw1 res1"))
