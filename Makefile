@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match match-table dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone model-table figures model-trim model-iip3 records clean
+	touchstone model-table figures model-trim model-iip3 records bond-sweep clean
 
 all: rtl layout model check-generated
 
@@ -107,6 +107,11 @@ model-trim: model
 
 model-iip3: model
 	$(PYTHON) benches/records.py iip3 --run $(RUN) $(if $(RECORD_CORNERS),--corners $(RECORD_CORNERS)) --jobs $(RECORD_JOBS) --out build/records
+
+# BOND WIRES, NOT RUN IN CI
+# The ac and noise benches at every corner with 0.5 to 1.0 nH on vdd, vss and vss_rf.
+bond-sweep: layout model
+	$(PYTHON) benches/bond_sweep.py --jobs $(RECORD_JOBS)
 
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.

@@ -358,7 +358,7 @@ The match, cascode, stage 2, trim DAC and replica are drawn with gdstk in the sk
 
 - The input P1dB meets the specification's -22 dBm at every corner but misses the -19 dBm design margin of the review (-19.4 to -20.7 dBm). It is printed as a stretch row.
 - The detector draws about 1.2 mA in test mode, against a planned 0.3 mA, because its amplifiers were made faster so that the readings settle in tens of nanoseconds (`doc/notes/detector-settling.md`). The supply row still holds (10.13 mA against 12 mA).
-- At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row, but the rows over mismatch were run at tt only, where the code spreads by 0.70 LSB (sigma). The trim's range against the first stage's headroom is the first point to take up in a next revision.
+- At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row. The trim bench runs ten mismatch samples at every corner in each sign-off, and at ss_hot the code spreads from 15 to 16 (sigma 0.52 LSB), so such a part lies far outside the spread. The trim's range against the first stage's headroom is the first point to take up in a next revision.
 - The input match depends on the load at mix, because the bond wires couple the output back to the input (S12 about -31 dB at 2.45 GHz at tt). With mix at 50 ohm the worst S11 in the band is -8.3 dB at ss_cold (see [Touchstone files](#touchstone-files)).
 - The NF row applies at 2.45 GHz. At ss_hot the NF reaches 5.1 dB at 2.7 GHz, the top of the band (model bench's noise run of the extracted core).
 - Noise in the test mode and during the search is not simulated (ngspice has no periodic noise analysis).
