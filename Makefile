@@ -51,6 +51,7 @@ check-calibration:
 # TESTS AND SIGN-OFF
 test: all
 	@$(MAKE) -k --no-print-directory pytest signoff; status=$$?; \
+	echo "== bench times"; $(PYTHON) benches/run_times.py build/signoff/*/ || status=1; \
 	echo "== make check-calibration"; \
 	$(MAKE) --no-print-directory check-calibration CALIBRATION_FROM="--from-run build/signoff/lna/spec/testmode/tt"; \
 	calibrated=$$?; \
