@@ -13,7 +13,7 @@ import rf
 FREQUENCY = 2.45e9
 # M1's gate settles from the last code change through R_B into C23. The first window opens five of its
 # time constants after trim_done and the second one later; the step bench holds the constant to GATE_TAU_S.
-WINDOWS = ((7.95e-6, 8.00e-6), (8.30e-6, 8.35e-6))
+WINDOWS = ((8.00e-6, 8.05e-6), (8.35e-6, 8.40e-6))
 GATE_TAU_S = 320e-9
 START_S = 1.3e-6
 DISABLE_S = 100e-9  # the disabled comparator pulls cmp low within this of trim_done

@@ -77,6 +77,18 @@ C23 and M1's gate capacitance form the third inverter, and the real part omega_T
 
 Every bench runs with the board coils, bond wires and pad capacitance above, and with the mixer's switch pair as the load (one LO phase frozen on). The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C).
 
+### Bond wires
+
+Every RF row depends on the bond wires on vdd, vss and vss_rf, because the match returns through vss_rf and stage 2 through vss. We swept all three together from 0.5 to 1.0 nH with `make bond-sweep RECORD_JOBS=2` (the ac and noise benches at every corner on the extracted core, at 09815ef). The S11, gain, band-edge gain, mu and NF rows all hold up to 1.0 nH at tt and ss_hot and up to 0.9 nH at ss_cold and ff_cold. S11 is the first row to go: at 1.0 nH it reads -7.96 dB at ss_cold and -7.26 dB at ff_cold. The P1dB row is not part of the sweep.
+
+| bond wires (nH) | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 |
+|---|---|---|---|---|---|---|
+| worst S11 of four corners (dB) | -12.4 | -11.1 | -10.0 | -9.0 | -8.1 | -7.3 |
+| least gain at 2.45 GHz (dB) | 18.3 | 18.4 | 18.6 | 18.7 | 18.8 | 18.9 |
+| least gain at the band edges (dB) | 15.1 | 14.8 | 14.5 | 14.1 | 13.7 | 13.3 |
+| least mu | 1.17 | 1.18 | 1.19 | 1.19 | 1.20 | 1.21 |
+| worst NF (dB) | 3.70 | 3.65 | 3.61 | 3.58 | 3.55 | 3.52 |
+
 ## Electrical characteristics
 
 The rows of the specification at the four corners, on the extracted core with the code found by the trim search at each corner. The limits are the specification's.
