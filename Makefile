@@ -102,7 +102,7 @@ model-iip3: model
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.
 # touchstone needs the ac bench's runs at every corner (spec/ac/<corner>) and
-# model-table the model bench's cards (spec/model/<corner>/lna_fit.mod). To make
+# model-table the model bench's cards (spec/model/<corner>/lna_blocks.mod). To make
 # only those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
 # --samples 0 --out DIR` (or the model bench) and pass RUN=DIR.
 

@@ -1,13 +1,13 @@
 * model_response: the fitted Verilog-A model between the 50 ohm port and the mixer
 .include benches/fixtures/mixer.sp
-.include lna_fit.mod
+.include lna_blocks.mod
 .include model_steps.inc
 
 * PORT 1 AT THE PAD, AS IN THE TRANSISTOR RUNS
 Vport1 port1 emf dc 0 ac 1
 Rport1 port1 rf_in 50 noisy=0
 
-Nlna rf_in mix vdd 0 lna_fit
+Nlna rf_in mix vdd 0 lna_blocks
 Vsupply vdd 0 {vdd}
 
 * MIXER SWITCH PAIR, SOURCES ON MIX

@@ -1,4 +1,4 @@
-* model_transistor: match, noise and output impedance for the model fit
+* model_transistor: trimmed bias, match, noise and output impedance of the macro
 .include benches/fixtures/rig.sp
 
 * PORT 1 AT THE PAD
@@ -22,6 +22,23 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 .include benches/trim_search.inc
+
+* TRIMMED BIAS FOR THE BLOCK RUNS
+op
+let bias_va = v(xdut.va)
+let bias_vbn = v(xdut.vbn)
+let bias_vcas = v(xdut.vcas)
+let bias_vbp = v(xdut.vbp)
+let bias_vdd = v(vdd) - v(vss)
+let bias_out1 = v(xdut.out1)
+let bias_core_a = i(v.xboard.vcore)
+echo "bias_va = $&bias_va"
+echo "bias_vbn = $&bias_vbn"
+echo "bias_vcas = $&bias_vcas"
+echo "bias_vbp = $&bias_vbp"
+echo "bias_vdd = $&bias_vdd"
+echo "bias_out1 = $&bias_out1"
+echo "bias_core_a = $&bias_core_a"
 
 * MATCH AND GAIN, MIXER IN PLACE
 ac lin 46 2.0e9 2.9e9

@@ -1,6 +1,6 @@
 * record_iip3: two tones 1 MHz apart on the fitted model into the mixer
 .include benches/fixtures/mixer.sp
-.include lna_fit.mod
+.include lna_blocks.mod
 
 * TWO TONES IN SERIES BEHIND 50 OHM
 * Amplitudes are set by record_iip3.inc before each run.
@@ -8,7 +8,7 @@ Vtone_low port1 tone_mid dc 0 sin(0 1m 2.4495g)
 Vtone_high tone_mid 0 dc 0 sin(0 1m 2.4505g)
 Rport1 port1 rf_in 50
 
-Nlna rf_in mix vdd 0 lna_fit
+Nlna rf_in mix vdd 0 lna_blocks
 Vsupply vdd 0 {vdd}
 
 * MIXER SWITCH PAIR, SOURCES ON MIX, CURRENT SENSED

@@ -3,6 +3,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,13 +20,14 @@ if __name__ == "__main__":
 import rf
 from benches import model as bench
 from benches.corners import specification_corners
-from model import fit
+from model import blocks, fit
 from rf import intermod
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = tuple(specification_corners())
 CARD = bench.CARD
 SWEEP = bench.SWEEP
+BLOCK_SWEEP = bench.BLOCK_SWEEP
 OSDI = ROOT / "build/model/lna.osdi"
 
 TRIM_COLUMNS = ("code", "model_gain_db", "model_current_ma", "transistor_gain_db", "transistor_current_ma")
@@ -188,8 +190,30 @@ def trim_record(run, corner, out):
         raise RecordError(f"{failure or 'the model run printed too few codes'}; "
                           f"{path} holds {len(done)} of {fit.CODES} codes")
     gain, gain_code, current, current_code = trim_errors(read_csv(path, TRIM_COLUMNS, fit.CODES))
-    return (f"{corner}: code {card['code']}, worst gain error {gain:.3f} dB (code {gain_code}), "
+    line = (f"{corner}: code {card['code']}, worst gain error {gain:.3f} dB (code {gain_code}), "
             f"worst current error {current:.3f} % (code {current_code})")
+    return line + "; " + held_out_check(folder, card)
+
+
+def held_out_check(folder, card):
+    """The card's code law against the block runs at the codes left out of its fit.
+
+    Raises RecordError when either error passes its tolerance."""
+    try:
+        table = blocks.read_block_sweep(folder / BLOCK_SWEEP)
+    except fit.FitError as error:
+        raise RecordError(str(error)) from None
+    supply = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header_of(folder).read_text()).group(1))
+    codes = blocks.held_out(table["code"].astype(int), card["code"])
+    rows = np.isin(table["code"], codes)
+    transfer, transfer_code, current, current_code = blocks.law_errors(
+        dict(card, supply=supply), codes, table["core_current_a"][rows], table["reaching_s"][rows])
+    line = (f"code law on the {codes.size} codes left out of its fit: transconductance to out1 "
+            f"{transfer:.3f} dB (code {transfer_code}, tolerance {blocks.HELD_OUT_TOLERANCE_DB:g} dB), "
+            f"core current {current:.3f} % (code {current_code}, tolerance {blocks.HELD_OUT_CURRENT_PCT:g} %)")
+    if transfer > blocks.HELD_OUT_TOLERANCE_DB or current > blocks.HELD_OUT_CURRENT_PCT:
+        raise RecordError(line)
+    return line
 
 
 # IIP3 RECORD
@@ -206,7 +230,7 @@ def tone_runs(powers):
     lines = []
     for index, (power, upper, name) in enumerate(runs):
         if index == len(powers):
-            lines.append(f"altermod lna_fit vlim = {LINEAR_VLIM:g}")
+            lines.append(f"altermod lna_blocks vlim = {LINEAR_VLIM:g}")
         amplitude = rf.emf_amplitude(power)
         upper_amplitude = 0.0 if upper is None else amplitude
         lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TONES_HZ[0]:.7g} ]",

@@ -10,16 +10,19 @@ from rf import BOLTZMANN, T0, MeasurementError, emf_amplitude
 SOURCE_OHM = 50.0
 CENTRE = 2.45e9
 NOISE_BAND = (2.2e9, 2.7e9)
-ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cgs", "ls", "gm",
-         "code", "base_units", "core_current", "current_exponent", "gm_exponent", "rl", "cl",
+ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cg", "lrf", "cgs", "ls",
+         "csrc", "ggs", "gmb", "gm_delay", "out1_delay", "cgd", "alpha", "alpha_exponent", "gm", "code", "base_units", "core_current", "current_exponent", "gm_exponent",
+         "rl", "cl", "gin2",
          "cascode_knee", "m1_knee", "knee_width", "pass_voltage", "pass_exponent", "sag_voltage",
-         "g2", "vlim", "rout", "cout", "co", "noise_voltage", "noise_current")
+         "g2", "vlim", "rout", "cout", "co", "cmix", "noise_voltage", "noise_current", "noise_drain")
 UNITS = {"cin": "F", "c01": "F", "l1": "H", "c1": "F", "r1": "ohm", "c12": "F", "l2": "H", "c2": "F",
-         "r2": "ohm", "c23": "F", "rb": "ohm", "cgs": "F", "ls": "H", "gm": "S", "code": "",
+         "r2": "ohm", "c23": "F", "rb": "ohm", "cg": "F", "lrf": "H", "cgs": "F", "ls": "H", "csrc": "F",
+         "cgd": "F", "alpha": "", "alpha_exponent": "", "gm": "S", "ggs": "S", "gmb": "S", "gm_delay": "s", "out1_delay": "s", "code": "", "gin2": "S",
          "base_units": "LSB", "core_current": "A", "current_exponent": "", "gm_exponent": "",
          "rl": "ohm", "cl": "F", "cascode_knee": "V", "m1_knee": "V", "knee_width": "V",
          "pass_voltage": "V", "pass_exponent": "", "sag_voltage": "V", "g2": "S", "vlim": "V",
-         "rout": "ohm", "cout": "F", "co": "F", "noise_voltage": "V/rtHz", "noise_current": "A/rtHz"}
+         "rout": "ohm", "cout": "F", "co": "F", "cmix": "F", "noise_voltage": "V/rtHz",
+         "noise_current": "A/rtHz", "noise_drain": "A/rtHz"}
 
 # FIXED BY THE CIRCUIT
 # The bench replaces the coils with those of coils.inc. C23, R_B, R_L and Co stay
@@ -28,6 +31,10 @@ UNITS = {"cin": "F", "c01": "F", "l1": "H", "c1": "F", "r1": "ohm", "c12": "F", 
 COIL_Q = 30.0
 FIXED = {"l1": 2.70e-9, "l2": 2.575e-9, "ls": 0.9e-9, "c23": 8.32e-12, "rb": 20e3, "base_units": 8.0,
          "rl": 170.0, "co": 10.19e-12}
+# The whole-macro fit keeps the first model's structure: no vss_rf bond wire, no
+# gate or source shunt, no feedback through the stack and no load of stage 2.
+NEUTRAL = {"cg": 0.0, "lrf": 0.0, "csrc": 0.0, "ggs": 0.0, "gmb": 0.0, "gm_delay": 0.0, "out1_delay": 0.0,
+           "cgd": 0.0, "alpha": 1.0, "alpha_exponent": 1.0, "gin2": 0.0, "cmix": 0.0, "noise_drain": 0.0}
 
 # FRONT END, FITTED TOGETHER
 # The starting point is the drawn circuit: C01, Cr1 and C12 with the pads, Cr2
@@ -41,7 +48,7 @@ FRONT_END_LIMITS = {"S11": 0.15, "res2 over the pad": 0.25, "out1 over res2": 0.
 LSQ_OPTIONS = {"method": "trf", "xtol": 1e-12, "ftol": 1e-12, "gtol": 1e-12, "max_nfev": 5000}
 
 # NODES OF THE FRONT END, AND THOSE READ FROM THE TRANSISTORS
-PAD, RES1, RES2, GATE, SRC, OUT1 = range(6)
+PAD, RES1, RES2, GATE, SRC, OUT1, RFGND = range(7)
 NODES = ("rf_in", "res2", "out1", "mix")
 
 
@@ -116,7 +123,10 @@ def code_law(params, code):
     core = saturated / (1.0 + (m1_lost / p["sag_voltage"]) ** 2)
     passed = 1.0 / (1.0 + (cascode_lost / p["pass_voltage"]) ** p["pass_exponent"])
     gm = p["gm"] * (core / p["core_current"]) ** p["gm_exponent"]
-    return core, gm, passed
+    # The part lost at the cascode node grows as gm falls; passed is taken relative to alpha.
+    alpha = p.get("alpha", 1.0)
+    alpha_code = 1.0 - (1.0 - alpha) * (p["gm"] / gm) ** p.get("alpha_exponent", 1.0)
+    return core, gm, passed * alpha_code / alpha
 
 
 # SMALL-SIGNAL EQUATIONS OF model/lna.va
@@ -129,8 +139,8 @@ def front_end_matrix(params, freq, code):
 def _front_end_matrix(params, freq, gm, passed):
     """The same for a given gm and passed part; both may be arrays as long as freq."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    p = params
-    y = np.zeros((s.size, 6, 6), dtype=complex)
+    p = dict(NEUTRAL, **params)
+    y = np.zeros((s.size, 7, 7), dtype=complex)
 
     def shunt(node, admittance):
         y[:, node, node] += admittance
@@ -141,36 +151,55 @@ def _front_end_matrix(params, freq, gm, passed):
         y[:, a, b] -= admittance
         y[:, b, a] -= admittance
 
-    shunt(PAD, 1.0 / SOURCE_OHM + s * p["cin"])
+    shunt(PAD, 1.0 / SOURCE_OHM)
+    series(PAD, RFGND, s * p["cin"])
     series(PAD, RES1, s * p["c01"])
-    shunt(RES1, s * p["c1"] + 1.0 / (s * p["l1"]) + 1.0 / p["r1"])
+    series(RES1, RFGND, s * p["c1"])
+    shunt(RES1, 1.0 / (s * p["l1"]) + 1.0 / p["r1"])
     series(RES1, RES2, s * p["c12"])
-    shunt(RES2, s * p["c2"] + 1.0 / (s * p["l2"]) + 1.0 / p["r2"])
+    series(RES2, RFGND, s * p["c2"])
+    shunt(RES2, 1.0 / (s * p["l2"]) + 1.0 / p["r2"])
     series(RES2, GATE, s * p["c23"])
     shunt(GATE, 1.0 / p["rb"])
-    series(GATE, SRC, s * p["cgs"])
+    series(GATE, RFGND, s * p["cg"])
+    series(GATE, SRC, s * p["cgs"] + p["ggs"])
     shunt(SRC, 1.0 / (s * p["ls"]))
-    # All of M1's current flows in Ls; the cascode passes part of it to out1.
-    y[:, OUT1, GATE] += passed * gm
-    y[:, OUT1, SRC] -= passed * gm
-    y[:, SRC, GATE] -= gm
-    y[:, SRC, SRC] += gm
-    shunt(OUT1, 1.0 / p["rl"] + s * p["cl"])
-    return y
+    series(SRC, RFGND, s * p["csrc"])
+    series(GATE, OUT1, s * p["cgd"])
+    # All of M1's channel current flows in Ls; the cascode passes part of it to out1.
+    reaching = p["alpha"] * np.asarray(passed)
+    body = p["gmb"] * gm / p["gm"]
+    total = gm * (1.0 - s * p["gm_delay"])
+    passing = reaching * gm * (1.0 - s * p["out1_delay"])
+    y[:, SRC, GATE] -= total
+    y[:, SRC, SRC] += total + body
+    y[:, SRC, RFGND] -= body
+    y[:, OUT1, GATE] += passing
+    y[:, OUT1, SRC] -= passing + reaching * body
+    y[:, OUT1, RFGND] += reaching * body
+    shunt(OUT1, 1.0 / p["rl"] + p["gin2"] + s * p["cl"])
+    if p["lrf"] > 0.0:
+        shunt(RFGND, 1.0 / (s * p["lrf"]))
+        return y
+    # without the bond wire vss_rf is ground, and its row goes
+    return y[:, :RFGND, :RFGND]
 
 
 def front_end(params, freq, code):
-    """Node voltages for 1 V of source EMF (column 0) and for 1 A into out1 (1),
-    res2 (2) and res1 (3)."""
+    """Node voltages for 1 V of source EMF (column 0), for 1 A into out1 (1), res2 (2)
+    and res1 (3), and for 1 A from src to out1 (4)."""
     return _solve(front_end_matrix(params, freq, code))
 
 
 def _solve(y):
-    drive = np.zeros((y.shape[0], 6, 4), dtype=complex)
+    drive = np.zeros((y.shape[0], y.shape[1], 5), dtype=complex)
     drive[:, PAD, 0] = 1.0 / SOURCE_OHM
     drive[:, OUT1, 1] = 1.0
     drive[:, RES2, 2] = 1.0
     drive[:, RES1, 3] = 1.0
+    # M1's channel noise, from src to out1
+    drive[:, OUT1, 4] = 1.0
+    drive[:, SRC, 4] = -1.0
     return np.linalg.solve(y, drive)
 
 
@@ -180,14 +209,16 @@ def s11(params, freq, code):
 
 def out_per_out1(params, freq, load):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    series = 1.0 / (s * params["co"]) + np.asarray(load)
+    load = 1.0 / (1.0 / np.asarray(load) + s * params.get("cmix", 0.0))
+    series = 1.0 / (s * params["co"]) + load
     drain = 1.0 / (1.0 / params["rout"] + s * params["cout"] + 1.0 / series)
     return -params["g2"] * drain * load / series
 
 
 def output_impedance(params, freq):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return 1.0 / (1.0 / params["rout"] + s * params["cout"]) + 1.0 / (s * params["co"])
+    inner = 1.0 / (1.0 / params["rout"] + s * params["cout"]) + 1.0 / (s * params["co"])
+    return 1.0 / (1.0 / inner + s * params.get("cmix", 0.0))
 
 
 def gain(params, freq, load, code):
@@ -373,8 +404,8 @@ def _noise_terms(params, freq, code, temperature):
     source = 4 * BOLTZMANN * T0 * SOURCE_OHM * np.abs(nodes[:, 0]) ** 2
     loss = 4 * BOLTZMANN * temperature / params["r1"] * np.abs(nodes[:, 3]) ** 2
     _, gm, passed = code_law(params, code)
-    voltage = (passed * gm) ** 2 * np.abs(nodes[:, 1]) ** 2
-    return source, voltage, np.abs(nodes[:, 2]) ** 2, loss
+    voltage = (params.get("alpha", 1.0) * passed * gm) ** 2 * np.abs(nodes[:, 1]) ** 2
+    return source, voltage, np.abs(nodes[:, 2]) ** 2, loss, np.abs(nodes[:, 4]) ** 2
 
 
 def fit_noise(params, freq, factor, fixed_factor, code, temperature, band=NOISE_BAND):
@@ -398,8 +429,8 @@ def fit_noise(params, freq, factor, fixed_factor, code, temperature, band=NOISE_
     inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
     freq, factor, fixed_factor = freq[inside], factor[inside], fixed_factor[inside]
 
-    source, voltage, current, loss = _noise_terms(params, freq, code, temperature)
-    target = factor - 1.0 - fixed_factor - loss / source
+    source, voltage, current, loss, drain = _noise_terms(params, freq, code, temperature)
+    target = factor - 1.0 - fixed_factor - (loss + params.get("noise_drain", 0.0) ** 2 * drain) / source
     basis = np.column_stack([voltage / source, current / source])
 
     # Rows are relative, so every frequency counts about alike in dB.
@@ -411,8 +442,9 @@ def fit_noise(params, freq, factor, fixed_factor, code, temperature, band=NOISE_
 
 
 def noise_factor(params, freq, fixed_factor, code, temperature):
-    source, voltage, current, loss = _noise_terms(params, freq, code, temperature)
-    added = params["noise_voltage"] ** 2 * voltage + params["noise_current"] ** 2 * current + loss
+    source, voltage, current, loss, drain = _noise_terms(params, freq, code, temperature)
+    added = (params["noise_voltage"] ** 2 * voltage + params["noise_current"] ** 2 * current + loss
+             + params.get("noise_drain", 0.0) ** 2 * drain)
     return 1.0 + added / source + np.asarray(fixed_factor, dtype=float)
 
 
@@ -499,7 +531,7 @@ def fit(data, fixed=FIXED):
     if not isinstance(supply, (int, float, np.floating)) or not 0.0 < supply < 10.0:
         raise FitError(f"supply voltage {supply!r} is not a number of volts")
 
-    params = dict(fixed, g2=1.0, vlim=1.0, noise_voltage=0.0, noise_current=0.0,
+    params = dict(NEUTRAL, **fixed, g2=1.0, vlim=1.0, noise_voltage=0.0, noise_current=0.0,
                   r1=coil_resistance(fixed["l1"]), supply=float(supply))
     params.update(fit_output(data["output_freq"], data["zout"], fixed["co"]))
     nodes = data["nodes"]
@@ -586,7 +618,7 @@ def sweep_errors(model, transistors):
 CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def write_card(params, path, name="lna_fit"):
+def write_card(params, path, name="lna_blocks"):
     lines = [f".model {name} lna"]
     for key in ORDER:
         value = params[key]
@@ -600,6 +632,9 @@ def read_card_values(path):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise FitError(f"{path}: cannot be read ({error})") from None
+    # comment lines ahead of the card say where it came from
+    while lines and lines[0].startswith("*"):
+        lines = lines[1:]
     if not lines or not lines[0].lower().startswith(".model"):
         raise FitError(f"{path}: not a model card")
     params = {}

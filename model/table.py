@@ -59,7 +59,7 @@ def parameter_table(cards):
 
 
 def run_cards(run, corners):
-    cards = {corner: Path(run) / "spec" / "model" / corner / "lna_fit.mod" for corner in corners}
+    cards = {corner: Path(run) / "spec" / "model" / corner / "lna_blocks.mod" for corner in corners}
     missing = [str(path) for path in cards.values() if not path.is_file()]
     if missing:
         raise FitError(f"no model card {', '.join(missing)}; the model bench writes them, in a whole "
@@ -69,7 +69,7 @@ def run_cards(run, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="sign-off run folder that holds spec/model/<corner>/lna_fit.mod")
+    parser.add_argument("run", type=Path, help="sign-off run folder that holds spec/model/<corner>/lna_blocks.mod")
     parser.add_argument("--corner", action="append", help="default: every corner of the specification")
     args = parser.parse_args(argv)
     try:

@@ -20,7 +20,11 @@ CARD = dict(fit.FIXED, cin=160e-15, c01=1.3e-12, c1=0.41e-12, r1=1247.0, c12=0.5
             r2=730.0, cgs=0.73e-12, gm=67e-3, code=20, core_current=4.2e-3, current_exponent=0.9,
             gm_exponent=0.6, cl=0.63e-12, cascode_knee=0.95, m1_knee=0.85, knee_width=0.05,
             pass_voltage=0.1, pass_exponent=1.2, sag_voltage=0.8, g2=26e-3, vlim=0.25, rout=59.0,
-            cout=0.22e-12, noise_voltage=0.4e-9, noise_current=5e-12, supply=1.8)
+            cout=0.22e-12, noise_voltage=0.4e-9, noise_current=5e-12, supply=1.8, cg=0.3e-12, lrf=0.5e-9,
+            csrc=0.15e-12, cgd=15e-15, alpha=0.93, gin2=1e-3, cmix=0.5e-12, noise_drain=30e-12, ggs=1.5e-3,
+            gmb=15e-3, gm_delay=9e-12, out1_delay=20e-12, alpha_exponent=1.3)
+# the same in the first model's structure, which the whole-macro fit keeps
+FITTED = dict(CARD, **fit.NEUTRAL)
 FREQ = np.linspace(2.0e9, 2.9e9, 46)
 CODES = np.arange(32)
 
@@ -119,9 +123,9 @@ def test_compiled_model_follows_the_equations(run_deck, tmp_path):
 
 # OUTPUT, CODE AND NOISE
 def test_output_recovers_known_network():
-    found = fit.fit_output(FREQ, fit.output_impedance(CARD, FREQ), CARD["co"])
-    assert found["rout"] == pytest.approx(CARD["rout"], rel=1e-5)
-    assert found["cout"] == pytest.approx(CARD["cout"], rel=1e-4)
+    found = fit.fit_output(FREQ, fit.output_impedance(FITTED, FREQ), FITTED["co"])
+    assert found["rout"] == pytest.approx(FITTED["rout"], rel=1e-5)
+    assert found["cout"] == pytest.approx(FITTED["cout"], rel=1e-4)
 
 
 def test_output_with_negative_resistance_fails():
@@ -132,7 +136,7 @@ def test_output_with_negative_resistance_fails():
 
 @pytest.mark.parametrize("code", [9, 16, 24])
 def test_code_law_recovered(code):
-    params = dict(CARD, code=code)
+    params = dict(FITTED, code=code)
     currents = fit.code_law(params, CODES)[0]
     trimmed = dict(params, gm=fit.code_law(params, code)[1])
     found = fit.fit_code(trimmed, CODES, code_gains(params), currents, code, 150.0)
@@ -142,7 +146,7 @@ def test_code_law_recovered(code):
 
 def test_gain_falling_with_code_is_followed_by_the_knee():
     # the stack of ss_hot: the gain peaks four codes under the trim and loses 9 dB by code 31
-    params = dict(CARD, code=15, supply=1.62, core_current=4.55e-3, current_exponent=0.9,
+    params = dict(FITTED, code=15, supply=1.62, core_current=4.55e-3, current_exponent=0.9,
                   gm_exponent=0.85, cascode_knee=0.70, m1_knee=0.89, knee_width=0.031,
                   pass_voltage=0.029, pass_exponent=0.41, sag_voltage=1.34)
     gains = code_gains(params)
@@ -221,7 +225,7 @@ def test_refine_vlim_with_falling_p1db_fails():
 
 # WHOLE FIT, CARD AND BENCH INPUTS
 def test_whole_fit_recovers_its_own_model():
-    params = dict(CARD, code=16)
+    params = dict(FITTED, code=16)
     found = fit.fit(synthetic_data(params), fit.FIXED)
     assert fit.coil_resistance(params["l1"]) == pytest.approx(params["r1"], rel=1e-3)
     for name in fit.FRONT_END + fit.CODE_LAW + ("g2", "rout", "cout", "noise_voltage", "noise_current"):
@@ -239,7 +243,7 @@ def test_fit_with_missing_data_fails():
 
 
 def test_card_round_trip_and_garbled_card(tmp_path):
-    params = fit.fit(synthetic_data(dict(CARD, code=16)))
+    params = fit.fit(synthetic_data(dict(FITTED, code=16)))
     fit.write_card(params, tmp_path / "lna_fit.mod")
     # the supply is the voltage on the vdd pin, not a parameter of the card
     card = {name: value for name, value in params.items() if name != "supply"}

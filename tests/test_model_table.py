@@ -40,10 +40,10 @@ def test_run_folder(tmp_path, capsys):
     for corner, path in CARDS.items():
         folder = tmp_path / "spec/model" / corner
         folder.mkdir(parents=True)
-        shutil.copy(path, folder / "lna_fit.mod")
+        shutil.copy(path, folder / "lna_blocks.mod")
     table.main([str(tmp_path), "--corner", "tt", "--corner", "ff_cold"])
     assert capsys.readouterr().out == EXPECTED + "\n"
-    with pytest.raises(SystemExit, match="no model card .*ss_hot/lna_fit.mod.*signoff sim signoff/lna.toml model"):
+    with pytest.raises(SystemExit, match="no model card .*ss_hot/lna_blocks.mod.*signoff sim signoff/lna.toml model"):
         table.main([str(tmp_path), "--corner", "tt", "--corner", "ss_hot"])
 
 

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from benches import records
-from model import fit
-from test_model_fit import CARD, CODES, code_gains
+from model import blocks, fit
+from test_model_fit import CARD, CODES, FITTED, code_gains
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "model_codes_known.txt"
@@ -15,7 +15,7 @@ KNOWN = CASES / "model_codes_known.txt"
 # SWEEP FILE AND CODE LAW ON KNOWN DATA
 def test_known_sweep_is_read_and_its_law_recovered():
     # model_codes_known.txt holds the law of CARD, trimmed at code 16 and run there again at the end
-    params = dict(CARD, code=16)
+    params = dict(FITTED, code=16)
     sweep = fit.read_sweep(KNOWN)
     assert list(sweep["code"]) == list(range(32))
     assert np.allclose(sweep["gain_db"], code_gains(params), atol=1e-5)
@@ -112,7 +112,7 @@ def test_missing_or_garbled_run_inputs_fail(tmp_path):
     with pytest.raises(records.RecordError, match="unknown parameter gm_slope"):
         records.trim_record(tmp_path / "run", "tt", out)
     (folder / records.CARD).unlink()
-    with pytest.raises(records.RecordError, match="lna_fit.mod: cannot be read"):
+    with pytest.raises(records.RecordError, match="lna_blocks.mod: cannot be read"):
         records.iip3_record(tmp_path / "run", "tt", out)
     (folder / records.CARD).write_text(card)
     (folder / records.SWEEP).write_text("\n".join(KNOWN.read_text().splitlines()[:12]) + "\n")
@@ -144,5 +144,30 @@ def test_tone_runs_cover_every_power_its_background_and_the_floor():
     assert f"{records.SETTLE_S + records.WINDOW_S:g} {records.SETTLE_S:g}" in text
     assert [name in text for name in ("record_iip3_-50dbm.txt", "record_iip3_-35dbm_linear.txt",
                                       records.FLOOR_FILE)] == [True] * 3
-    assert "altermod lna_fit vlim" in runs[2] and "altermod" not in runs[0] + runs[1]
+    assert "altermod lna_blocks vlim" in runs[2] and "altermod" not in runs[0] + runs[1]
     assert "@vtone_high[sin] = [ 0 0 " in runs[4]
+
+
+# CODE LAW ON THE CODES LEFT OUT OF ITS FIT
+def block_run(tmp_path, bend=1.0):
+    folder = corner_run(tmp_path)
+    currents, gms, passed = fit.code_law(dict(CARD, code=16), CODES)
+    currents = np.where(CODES % 2 == 1, currents * bend, currents)
+    blocks.write_block_sweep(folder / records.BLOCK_SWEEP, CODES, np.full(32, 0.7), currents, gms,
+                             CARD["alpha"] * gms * passed)
+    return folder
+
+
+def test_held_out_codes_within_tolerance(tmp_path):
+    folder = block_run(tmp_path)
+    line = records.held_out_check(folder, fit.read_card(folder / records.CARD))
+    assert "16 codes left out" in line and "tolerance 0.3 dB" in line and "tolerance 2 %" in line
+
+
+def test_held_out_codes_outside_tolerance_fail(tmp_path):
+    folder = block_run(tmp_path, bend=1.05)
+    with pytest.raises(records.RecordError, match=r"core current 4\.762 % \(code \d+, tolerance 2 %\)"):
+        records.held_out_check(folder, fit.read_card(folder / records.CARD))
+    (folder / records.BLOCK_SWEEP).write_text("code va_v\n")
+    with pytest.raises(records.RecordError, match="first line"):
+        records.held_out_check(folder, fit.read_card(folder / records.CARD))

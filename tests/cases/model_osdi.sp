@@ -21,6 +21,8 @@ Vsupply vdd 0 {supply}
 + knee_width=0.05 pass_voltage=0.1 pass_exponent=1.2 sag_voltage=0.8
 + g2=26m vlim={vlim} rout=59 cout=0.22p co=10.19p
 + noise_voltage={noise_voltage} noise_current={noise_current}
++ cg=0.3p lrf=0.5n csrc=0.15p cgd=15f alpha=0.93 gin2=1m cmix=0.5p noise_drain=30p
++ ggs=1.5m gmb=15m gm_delay=9p out1_delay=20p alpha_exponent=1.3
 
 .control
 set num_threads=1
