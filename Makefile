@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone model-table figures model-trim model-iip3 records clean
+	touchstone model-table figures model-trim model-iip3 transistor-iip3 records clean
 
 all: rtl layout model check-generated
 
@@ -98,6 +98,11 @@ model-trim: model
 
 model-iip3: model
 	$(PYTHON) benches/records.py iip3 --run $(RUN) $(if $(RECORD_CORNERS),--corners $(RECORD_CORNERS)) --jobs $(RECORD_JOBS) --out build/records
+
+# Two tones on the extracted macro at tt, from the model bench's header and cells of
+# the run; about 16 minutes, so outside CI and outside `make records`.
+transistor-iip3: model
+	$(PYTHON) benches/records.py iip3-transistor --run $(RUN) --corners tt --out build/records
 
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.

@@ -276,6 +276,8 @@ def block_parameters(root, folder, bias, code, load):
     names = ("i(vport_g1)", "i(vport_src)", "i(vport_out1)")
     freq, y = port_admittances(folder, [f"block_cascode_y_{port}.txt" for port in ("g1", "src", "out1")], names)
     stage1 = blocks.first_stage(freq, y)
+    vdd_freq, vdd = rf.read_wrdata(folder / "block_cascode_vdd.txt", required=("i(vdd)",))
+    stage1.update(blocks.decoupling(vdd_freq, -vdd["i(vdd)"], stage1["rl"]))
     noise_freq, noise = rf.read_wrdata(folder / "block_cascode_noise.txt", required=("onoise_spectrum",))
     cascode_noise = float(np.interp(CENTRE, noise_freq, noise["onoise_spectrum"])) * abs(at(freq, y[:, 2, 2], CENTRE))
     rows = blocks.code_rows(log, ("code_core_a", "code_src_real", "code_src_imag", "code_out1_real",
@@ -319,7 +321,8 @@ def block_parameters(root, folder, bias, code, load):
                   c1=board["cpad_res1"] + match["shunt_res1"], c12=match["c12"],
                   c2=board["cpad_res2"] + match["shunt_res2"], c23=match["c23"],
                   r1=fit.coil_resistance(coils["l1"]), r2=fit.coil_resistance(coils["l2"]),
-                  cg=match["shunt_g1"] + stage1["cg"], lrf=board["lbond_vss_rf"], cgs=stage1["cgs"],
+                  cg=match["shunt_g1"] + stage1["cg"], lrf=board["lbond_vss_rf"], cdd=stage1["cdd"],
+                  rdd=stage1["rdd"], ldd=board["lbond_vdd"], cgs=stage1["cgs"],
                   csrc=board["cpad_src"] + stage1["csrc"], ggs=stage1["ggs"], gmb=stage1["gmb"],
                   gm_delay=stage1["gm_delay"], out1_delay=stage1["out1_delay"], cgd=stage1["cgd"], rl=stage1["rl"],
                   cl=stage1["cl"] + stage2["cin2"], gin2=stage2["gin2"], g2=stage2["g2"], rout=stage2["rout"],

@@ -95,8 +95,9 @@ def sweep_of(folder):
 
 
 # NGSPICE
-def run_deck(work, name, header, card):
-    """Run a deck of benches/ on the fitted card, as the sign-off runs the model bench.
+def run_deck(work, name, header, card, netlist=None):
+    """Run a deck of benches/ on the block-built card (and the run's cells where a netlist
+    is given), as the sign-off runs the model bench.
 
     A failed run leaves its log in work and raises RecordError."""
     work = work.resolve()
@@ -109,7 +110,8 @@ def run_deck(work, name, header, card):
     text = text.replace(f".include {CARD}", f".include {card}")
     text = text.replace(f".include {name}.inc", f".include {work / name}.inc")
     deck = work / f"{name}.sp"
-    deck.write_text(f"* {name} at {work.name}\n.include {header}\n{text}\n.end\n")
+    cells = f".include {netlist}\n" if netlist else ""
+    deck.write_text(f"* {name} at {work.name}\n.include {header}\n{cells}{text}\n.end\n")
     started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(work)))
@@ -317,10 +319,78 @@ def iip3_record(run, corner, out, powers=POWERS_DBM):
     return line, not misses
 
 
+# TWO TONES ON THE TRANSISTORS
+# 2.44 and 2.46 GHz and their products at 2.42 and 2.48 GHz repeat every 50 ns, so
+# the DFT takes two periods of the spacing, after 150 ns in which the detector-free
+# signal path settles from the trim's operating point. The extracted macro runs about
+# 5 minutes a power at tt, so this record stays outside CI.
+TRANSISTOR_TONES_HZ = (2.44e9, 2.46e9)
+TRANSISTOR_POWERS_DBM = (-40, -36, -32)
+TRANSISTOR_STEP_S = 5e-12
+TRANSISTOR_SETTLE_S = 150e-9
+TRANSISTOR_WINDOW_S = 100e-9
+TRANSISTOR_COLUMNS = ("pin_dbm", "fundamental_db", "im3_db")
+
+
+def transistor_tone_runs(powers):
+    lines = []
+    for power in powers:
+        amplitude = rf.emf_amplitude(power)
+        lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TRANSISTOR_TONES_HZ[0]:.7g} ]",
+                  f"alter @vtone_high[sin] = [ 0 {amplitude:.9g} {TRANSISTOR_TONES_HZ[1]:.7g} ]",
+                  f"tran {TRANSISTOR_STEP_S:g} {TRANSISTOR_SETTLE_S + TRANSISTOR_WINDOW_S:g} "
+                  f"{TRANSISTOR_SETTLE_S:g} 10p",
+                  "linearize v(mix)",
+                  f"wrdata record_iip3_transistor_{power:+g}dbm.txt v(mix)",
+                  "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_levels(work, powers):
+    """(pin, upper tone, worse product) in dBm and dB of the mix amplitude for each power."""
+    low, high = TRANSISTOR_TONES_HZ
+    rows = []
+    for power in powers:
+        path = work / f"record_iip3_transistor_{power:+g}dbm.txt"
+        try:
+            time_s, vectors = rf.read_wrdata(path, required=("v(mix)",))
+            tone, lower, upper = np.abs(intermod.tone_phasors(
+                time_s, vectors["v(mix)"], (high, 2 * low - high, 2 * high - low), TRANSISTOR_WINDOW_S, str(path)))
+        except rf.MeasurementError as error:
+            raise RecordError(str(error)) from None
+        rows.append((power, 20 * math.log10(tone), 20 * math.log10(max(lower, upper))))
+    return rows
+
+
+def transistor_iip3_record(run, corner, out, powers=TRANSISTOR_POWERS_DBM):
+    folder = corner_folder(run, corner)
+    header, netlist = header_of(folder), folder / "cells.spice"
+    if not netlist.is_file():
+        raise RecordError(f"{netlist}: no netlist of the cells in the run")
+    work = out / f"transistor_{corner}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "record_iip3_transistor.inc").write_text(transistor_tone_runs(powers))
+    run_deck(work, "record_iip3_transistor", header, folder / CARD, netlist=netlist)
+    rows = transistor_levels(work, powers)
+    path = out / f"iip3_transistor_{corner}.csv"
+    write_csv(path, TRANSISTOR_COLUMNS, rows, ("g", ".4f", ".4f"))
+    try:
+        iip3, fundamental_slope, im3_slope = intermod.intercept(*np.array(rows).T)
+    except rf.MeasurementError as error:
+        raise RecordError(f"{path}: {error}") from None
+    misses = intermod.slope_misses(fundamental_slope, im3_slope)
+    line = (f"{corner}: transistors' IIP3 {iip3:.2f} dBm a tone from {min(powers):g} to {max(powers):g} dBm, "
+            f"tones {TRANSISTOR_TONES_HZ[0] / 1e9:g} and {TRANSISTOR_TONES_HZ[1] / 1e9:g} GHz, "
+            f"slopes {fundamental_slope:.3f} and {im3_slope:.3f}")
+    if misses:
+        line += "; FAILED: " + "; ".join(misses)
+    return line, not misses
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Records on the fitted model, read from a sign-off run.")
-    parser.add_argument("record", choices=("trim", "iip3"))
+    parser.add_argument("record", choices=("trim", "iip3", "iip3-transistor"))
     parser.add_argument("--run", default="build/signoff/lna", help="sign-off run folder (RUN/spec/model/CORNER)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--out", default="build/records")
@@ -337,6 +407,8 @@ def main(argv=None):
         try:
             if arguments.record == "trim":
                 return trim_record(arguments.run, corner, out), True
+            if arguments.record == "iip3-transistor":
+                return transistor_iip3_record(arguments.run, corner, out)
             return iip3_record(arguments.run, corner, out)
         except RecordError as error:
             return f"{corner}: FAILED: {error}", False

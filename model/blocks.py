@@ -13,7 +13,7 @@ from model.fit import CENTRE, FitError, _array, _at, _frequencies, _covers
 # benches/fixtures/board.sp.
 PAD_F = 150e-15
 BOND_H = 0.5e-9
-BOARD = re.compile(r"(?im)^(Cpad_rf|Cpad_res1|Cpad_res2|Cpad_src|Lbond_vss_rf)\s+\S+\s+\S+\s+(\S+)\s*$")
+BOARD = re.compile(r"(?im)^(Cpad_rf|Cpad_res1|Cpad_res2|Cpad_src|Lbond_vss_rf|Lbond_vdd)\s+\S+\s+\S+\s+(\S+)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 # CHECKS ON THE BLOCK DATA
@@ -39,7 +39,8 @@ def board_values(text):
         if not number:
             raise FitError(f"board fixture: cannot read {name} = {value}")
         found[name.lower()] = float(number.group(1)) * SUFFIX.get(number.group(2), 1.0)
-    missing = [name for name in ("cpad_rf", "cpad_res1", "cpad_res2", "cpad_src", "lbond_vss_rf") if name not in found]
+    missing = [name for name in ("cpad_rf", "cpad_res1", "cpad_res2", "cpad_src", "lbond_vss_rf", "lbond_vdd")
+               if name not in found]
     if missing:
         raise FitError(f"board fixture gives no {', '.join(missing)}")
     return found
@@ -182,6 +183,19 @@ def first_stage(freq, y):
             "gmb": max(source_row.real, 0.0), "cg": max(gate_row.imag / omega, 0.0),
             "csrc": max(source_row.imag / omega, 0.0), "rl": 1.0 / out1.real,
             "cl": max(out1.imag / omega - cgd, 0.0)}
+
+
+def decoupling(freq, admittance, rl):
+    """Series resistance and capacitance of vdd's decoupling to vss_rf, from the admittance
+    into vdd with every other pin shorted, R_L taken out."""
+    freq = _frequencies(freq, admittance=admittance)
+    at = _at(freq, _array("vdd admittance", admittance), CENTRE) - 1.0 / rl
+    if at.imag <= 0.0 or at.real <= 0.0:
+        raise FitError(f"vdd's admittance less R_L, {at:.4g} S, is not a damped capacitance")
+    impedance = 1.0 / at
+    if impedance.imag >= 0.0:
+        raise FitError("vdd's decoupling is inductive at the centre")
+    return {"rdd": impedance.real, "cdd": -1.0 / (2 * np.pi * CENTRE * impedance.imag)}
 
 
 def code_point(currents, ggs):

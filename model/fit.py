@@ -10,13 +10,14 @@ from rf import BOLTZMANN, T0, MeasurementError, emf_amplitude
 SOURCE_OHM = 50.0
 CENTRE = 2.45e9
 NOISE_BAND = (2.2e9, 2.7e9)
-ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cg", "lrf", "cgs", "ls",
+ORDER = ("cin", "c01", "l1", "c1", "r1", "c12", "l2", "c2", "r2", "c23", "rb", "cg", "lrf", "cdd", "rdd", "ldd",
+         "cgs", "ls",
          "csrc", "ggs", "gmb", "gm_delay", "out1_delay", "cgd", "alpha", "alpha_exponent", "gm", "code", "base_units", "core_current", "current_exponent", "gm_exponent",
          "rl", "cl", "gin2",
          "cascode_knee", "m1_knee", "knee_width", "pass_voltage", "pass_exponent", "sag_voltage",
          "g2", "vlim", "rout", "cout", "co", "cmix", "noise_voltage", "noise_current", "noise_drain")
 UNITS = {"cin": "F", "c01": "F", "l1": "H", "c1": "F", "r1": "ohm", "c12": "F", "l2": "H", "c2": "F",
-         "r2": "ohm", "c23": "F", "rb": "ohm", "cg": "F", "lrf": "H", "cgs": "F", "ls": "H", "csrc": "F",
+         "r2": "ohm", "c23": "F", "rb": "ohm", "cg": "F", "lrf": "H", "cdd": "F", "rdd": "ohm", "ldd": "H", "cgs": "F", "ls": "H", "csrc": "F",
          "cgd": "F", "alpha": "", "alpha_exponent": "", "gm": "S", "ggs": "S", "gmb": "S", "gm_delay": "s", "out1_delay": "s", "code": "", "gin2": "S",
          "base_units": "LSB", "core_current": "A", "current_exponent": "", "gm_exponent": "",
          "rl": "ohm", "cl": "F", "cascode_knee": "V", "m1_knee": "V", "knee_width": "V",
@@ -33,7 +34,7 @@ FIXED = {"l1": 2.70e-9, "l2": 2.575e-9, "ls": 0.9e-9, "c23": 8.32e-12, "rb": 20e
          "rl": 170.0, "co": 10.19e-12}
 # The whole-macro fit keeps the first model's structure: no vss_rf bond wire, no
 # gate or source shunt, no feedback through the stack and no load of stage 2.
-NEUTRAL = {"cg": 0.0, "lrf": 0.0, "csrc": 0.0, "ggs": 0.0, "gmb": 0.0, "gm_delay": 0.0, "out1_delay": 0.0,
+NEUTRAL = {"cg": 0.0, "lrf": 0.0, "cdd": 0.0, "rdd": 8.0, "ldd": 0.0, "csrc": 0.0, "ggs": 0.0, "gmb": 0.0, "gm_delay": 0.0, "out1_delay": 0.0,
            "cgd": 0.0, "alpha": 1.0, "alpha_exponent": 1.0, "gin2": 0.0, "cmix": 0.0, "noise_drain": 0.0}
 
 # FRONT END, FITTED TOGETHER
@@ -180,6 +181,8 @@ def _front_end_matrix(params, freq, gm, passed):
     shunt(OUT1, 1.0 / p["rl"] + p["gin2"] + s * p["cl"])
     if p["lrf"] > 0.0:
         shunt(RFGND, 1.0 / (s * p["lrf"]))
+        if p["cdd"] > 0.0:
+            shunt(RFGND, 1.0 / (p["rdd"] + 1.0 / (s * p["cdd"]) + s * p["ldd"]))
         return y
     # without the bond wire vss_rf is ground, and its row goes
     return y[:, :RFGND, :RFGND]

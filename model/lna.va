@@ -4,7 +4,7 @@
 module lna(in, out, vdd, gnd);
     inout in, out, vdd, gnd;
     electrical in, out, vdd, gnd;
-    electrical res1, res2, gate, src, out1, drain, rfgnd;
+    electrical res1, res2, gate, src, out1, drain, rfgnd, decap, supply;
 
     // INPUT MATCH
     parameter real cin = 150e-15 from [0:inf);      // pad and ESD capacitance
@@ -20,6 +20,9 @@ module lna(in, out, vdd, gnd);
     parameter real rb = 20e3 from (0:inf);          // gate bias resistor, noiseless
     parameter real cg = 0 from [0:inf);             // gate to vss_rf: C23's bottom plate, M1's Cgb
     parameter real lrf = 0 from [0:inf);            // vss_rf bond wire; 0 joins vss_rf to gnd
+    parameter real cdd = 0 from [0:inf);            // vdd decoupling on vss_rf; 0 leaves it out
+    parameter real rdd = 8 from (0:inf);            // its damping resistor
+    parameter real ldd = 0 from [0:inf);            // vdd bond wire, which returns the decoupling to the board
 
     // FIRST STAGE AND TRIM
     parameter real cgs = 0.66e-12 from (0:inf);
@@ -72,6 +75,7 @@ module lna(in, out, vdd, gnd);
     branch (res2, gnd) coil2;
     branch (src, gnd) degeneration;
     branch (rfgnd, gnd) bond;
+    branch (supply, gnd) supply_bond;
     branch (in, rfgnd) pad;
     branch (res1, rfgnd) shunt1;
     branch (res1, gnd) loss1;
@@ -133,6 +137,9 @@ module lna(in, out, vdd, gnd);
         I(gate, gnd) <+ V(gate, gnd) / rb;
         I(gate_shunt) <+ ddt(cg * V(gate_shunt));
         V(bond) <+ ddt(lrf * I(bond));
+        I(rfgnd, decap) <+ V(rfgnd, decap) / rdd;
+        I(decap, supply) <+ ddt(cdd * V(decap, supply));
+        V(supply_bond) <+ ddt(ldd * I(supply_bond));
 
         // DEGENERATED FIRST STAGE
         // M1's channel current flows into src; the part that reaches out1 comes from

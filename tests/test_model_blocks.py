@@ -110,6 +110,16 @@ def test_first_stage_with_swapped_transconductance_fails(run_deck):
         blocks.first_stage(freq, swapped)
 
 
+def test_decoupling_recovered_and_inductive_fails():
+    s = 2j * np.pi * FREQ
+    admittance = 1.0 / (8.0 + 1.0 / (s * 10e-12)) + 1.0 / 160.0
+    found = blocks.decoupling(FREQ, admittance, 160.0)
+    assert found["rdd"] == pytest.approx(8.0, rel=1e-9)
+    assert found["cdd"] == pytest.approx(10e-12, rel=1e-9)
+    with pytest.raises(fit.FitError, match="not a damped capacitance"):
+        blocks.decoupling(FREQ, admittance.conjugate(), 160.0)
+
+
 def test_code_point_on_the_known_stage(run_deck):
     (freq, y), params = stage_run(run_deck)
     currents = [-np.interp(fit.CENTRE, freq, y[:, row, 0].real) - 1j * np.interp(fit.CENTRE, freq, y[:, row, 0].imag)
@@ -251,6 +261,7 @@ def test_board_values_read_and_missing():
     found = blocks.board_values(text)
     assert found["cpad_src"] == pytest.approx(150e-15)
     assert found["lbond_vss_rf"] == pytest.approx(0.5e-9)
+    assert found["lbond_vdd"] == pytest.approx(0.5e-9)
     with pytest.raises(fit.FitError, match="lbond_vss_rf"):
         blocks.board_values(text.replace("Lbond_vss_rf", "* Lbond_vss_rf"))
 

@@ -22,7 +22,8 @@ CARD = dict(fit.FIXED, cin=160e-15, c01=1.3e-12, c1=0.41e-12, r1=1247.0, c12=0.5
             pass_voltage=0.1, pass_exponent=1.2, sag_voltage=0.8, g2=26e-3, vlim=0.25, rout=59.0,
             cout=0.22e-12, noise_voltage=0.4e-9, noise_current=5e-12, supply=1.8, cg=0.3e-12, lrf=0.5e-9,
             csrc=0.15e-12, cgd=15e-15, alpha=0.93, gin2=1e-3, cmix=0.5e-12, noise_drain=30e-12, ggs=1.5e-3,
-            gmb=15e-3, gm_delay=9e-12, out1_delay=20e-12, alpha_exponent=1.3)
+            gmb=15e-3, gm_delay=9e-12, out1_delay=20e-12, alpha_exponent=1.3, cdd=10e-12,
+            rdd=8.0, ldd=0.5e-9)
 # the same in the first model's structure, which the whole-macro fit keeps
 FITTED = dict(CARD, **fit.NEUTRAL)
 FREQ = np.linspace(2.0e9, 2.9e9, 46)

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import rf
+
 from benches import records
 from model import blocks, fit
 from test_model_fit import CARD, CODES, FITTED, code_gains
@@ -171,3 +173,27 @@ def test_held_out_codes_outside_tolerance_fail(tmp_path):
     (folder / records.BLOCK_SWEEP).write_text("code va_v\n")
     with pytest.raises(records.RecordError, match="first line"):
         records.held_out_check(folder, fit.read_card(folder / records.CARD))
+
+
+# TWO TONES ON THE TRANSISTORS
+def test_transistor_levels_known_answer_and_missing_file(tmp_path):
+    low, high = records.TRANSISTOR_TONES_HZ
+    time_s = np.arange(0, records.TRANSISTOR_SETTLE_S + records.TRANSISTOR_WINDOW_S, records.TRANSISTOR_STEP_S)
+    for power, upper_im3 in ((-40, 1e-4), (-36, 3e-4)):
+        wave = (0.1 * np.cos(2 * np.pi * high * time_s) + 0.1 * np.cos(2 * np.pi * low * time_s + 0.3)
+                + 0.5e-4 * np.cos(2 * np.pi * (2 * low - high) * time_s)
+                + upper_im3 * np.sin(2 * np.pi * (2 * high - low) * time_s))
+        rows = "".join(f" {moment:.12e} {value:.12e}\n" for moment, value in zip(time_s, wave))
+        (tmp_path / f"record_iip3_transistor_{power:+g}dbm.txt").write_text(" time v(mix)\n" + rows)
+    levels = records.transistor_levels(tmp_path, (-40, -36))
+    assert levels[0] == pytest.approx((-40, -20.0, -80.0), abs=1e-3)
+    assert levels[1] == pytest.approx((-36, -20.0, 20 * np.log10(3e-4)), abs=1e-3)
+    with pytest.raises(records.RecordError, match=r"\+-32dbm.txt: no such file|-32dbm.txt: no such file"):
+        records.transistor_levels(tmp_path, (-40, -32))
+
+
+def test_transistor_tone_runs_set_both_tones_at_every_power():
+    text = records.transistor_tone_runs((-40, -32))
+    assert text.count("tran ") == 2 and text.count("linearize v(mix)") == 2
+    assert f"{rf.emf_amplitude(-32):.9g} 2.46e+09" in text
+    assert "record_iip3_transistor_-40dbm.txt" in text

@@ -1,7 +1,7 @@
 * block_cascode: lna_cascode alone at the macro's trimmed bias, then at every code's va
 .include benches/fixtures/coils.inc
 .include block_bias.inc
-Vdd vdd 0 {bias_vdd}
+Vdd vdd 0 dc {bias_vdd} ac 0
 Vb1 vb1 0 {bias_va}
 Vcas vcas 0 {bias_vcas}
 
@@ -45,6 +45,13 @@ foreach port g1 src out1
   alter @vport_{$port}[acmag] = 0
   destroy all
 end
+
+* VDD'S DECOUPLING TO VSS_RF, EVERY PORT SHORTED
+alter @vdd[acmag] = 1
+ac lin 19 2.0e9 2.9e9
+wrdata block_cascode_vdd.txt i(vdd)
+alter @vdd[acmag] = 0
+destroy all
 
 * NOISE AT OUT1, OUT1'S PORT OPENED
 alter cport_out1 = 1e-18

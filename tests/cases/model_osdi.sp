@@ -22,7 +22,7 @@ Vsupply vdd 0 {supply}
 + g2=26m vlim={vlim} rout=59 cout=0.22p co=10.19p
 + noise_voltage={noise_voltage} noise_current={noise_current}
 + cg=0.3p lrf=0.5n csrc=0.15p cgd=15f alpha=0.93 gin2=1m cmix=0.5p noise_drain=30p
-+ ggs=1.5m gmb=15m gm_delay=9p out1_delay=20p alpha_exponent=1.3
++ ggs=1.5m gmb=15m gm_delay=9p out1_delay=20p alpha_exponent=1.3 cdd=10p rdd=8 ldd=0.5n
 
 .control
 set num_threads=1
