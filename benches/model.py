@@ -233,7 +233,12 @@ def cascode_codes(va_by_code):
             for part in ("real", "imag"):
                 lines += [f"let code_{port}_{part} = {part}(i(vport_{port}))",
                           f'echo "code_{port}_{part} = $&code_{port}_{part}"']
-        lines.append("destroy all")
+        # out1's own admittance, which rises once the stack leaves saturation
+        lines += ["destroy all", "alter @vport_g1[acmag] = 0", "alter @vport_out1[acmag] = 1",
+                  "ac lin 1 2.45e9 2.45e9"]
+        for part in ("real", "imag"):
+            lines += [f"let code_load_{part} = {part}(i(vport_out1))", f'echo "code_load_{part} = $&code_load_{part}"']
+        lines += ["destroy all", "alter @vport_out1[acmag] = 0", "alter @vport_g1[acmag] = 1"]
     return "\n".join(lines) + "\n"
 
 
@@ -281,7 +286,7 @@ def block_parameters(root, folder, bias, code, load):
     noise_freq, noise = rf.read_wrdata(folder / "block_cascode_noise.txt", required=("onoise_spectrum",))
     cascode_noise = float(np.interp(CENTRE, noise_freq, noise["onoise_spectrum"])) * abs(at(freq, y[:, 2, 2], CENTRE))
     rows = blocks.code_rows(log, ("code_core_a", "code_src_real", "code_src_imag", "code_out1_real",
-                                  "code_out1_imag"))
+                                  "code_out1_imag", "code_load_real", "code_load_imag"))
     if sorted(rows) != list(range(fit.CODES)):
         raise BenchError("the cascode run missed codes")
     codes = np.arange(fit.CODES)
@@ -289,9 +294,8 @@ def block_parameters(root, folder, bias, code, load):
                                  complex(rows[c]["code_out1_real"], rows[c]["code_out1_imag"])),
                                 stage1["ggs"]) for c in codes]
     currents = np.array([rows[c]["code_core_a"] for c in codes])
-    gms, reaching = (np.array(column) for column in zip(*points))
-    blocks.write_block_sweep(folder / BLOCK_SWEEP, codes, [trim[c]["code_va"] for c in codes], currents,
-                             gms, reaching)
+    gms, shorted = (np.array(column) for column in zip(*points))
+    out1_admittances = np.array([-complex(rows[c]["code_load_real"], rows[c]["code_load_imag"]) for c in codes])
 
     # STAGE 2
     write_bias(folder, dict(bias, bias_rl=stage1["rl"], bias_load_r=centre_load.real,
@@ -327,6 +331,10 @@ def block_parameters(root, folder, bias, code, load):
                   gm_delay=stage1["gm_delay"], out1_delay=stage1["out1_delay"], cgd=stage1["cgd"], rl=stage1["rl"],
                   cl=stage1["cl"] + stage2["cin2"], gin2=stage2["gin2"], g2=stage2["g2"], rout=stage2["rout"],
                   cout=stage2["cout"], co=stage2["co"], cmix=stage2["cmix"], vlim=vlim)
+    out1_load = 1.0 / stage1["rl"] + stage2["gin2"] + 2j * math.pi * CENTRE * (params["cl"] + stage1["cgd"])
+    reaching = blocks.reaching_out1(shorted, out1_admittances, code, out1_load)
+    blocks.write_block_sweep(folder / BLOCK_SWEEP, codes, [trim[c]["code_va"] for c in codes], currents,
+                             gms, reaching)
     params, held_db, held_pct = blocks.fit_code_law(params, codes, currents, gms, reaching, code)
     params["code"] = code
     _, gm_trim, passed_trim = fit.code_law(params, code)

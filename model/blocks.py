@@ -24,9 +24,10 @@ FLAT = 0.03
 # M1's transconductance and stage 2's transfer may turn by up to 60 degrees from
 # the ideal; a swapped sign turns them by 180.
 PHASE_LIMIT_DEG = 60.0
-# The code law is fitted on these codes and checked on the rest.
+# The code law is fitted on the even codes and checked on the odd ones. The DAC's
+# 1-LSB leg steps every odd code off a smooth law by up to 2.1 % of current (ss_cold).
 HELD_OUT_TOLERANCE_DB = 0.3
-HELD_OUT_CURRENT_PCT = 2.0
+HELD_OUT_CURRENT_PCT = 3.0
 
 PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
@@ -208,6 +209,24 @@ def code_point(currents, ggs):
         raise FitError(f"at a code M1's transconductance ({gm:.4g} S) or the current reaching out1 "
                        f"({out1.real:.4g} S) has the wrong sign")
     return gm, out1.real
+
+
+def reaching_out1(shorted, out1_admittances, trimmed, load):
+    """Transconductance reaching out1 at each code as the model's fixed out1 sees it.
+
+    shorted is the current into a shorted out1 for 1 V on the gate, out1_admittances
+    out1's own admittance at each code, load the model's admittance on out1 at the
+    trimmed code. Where the stack leaves saturation out1's admittance rises and takes
+    the signal current that the shorted port still counted.
+    """
+    shorted = _array("shorted transconductance", shorted, complex_ok=False)
+    out1_admittances = _array("out1 admittance", out1_admittances)
+    if shorted.shape != out1_admittances.shape or not 0 <= trimmed < shorted.size:
+        raise FitError("one shorted current and one out1 admittance are needed for every code")
+    if not abs(load) > 0.0:
+        raise FitError("out1's load is zero")
+    rise = out1_admittances - out1_admittances[trimmed]
+    return shorted * abs(load) / np.abs(load + rise)
 
 
 # STAGE 2

@@ -131,6 +131,16 @@ def test_code_point_on_the_known_stage(run_deck):
         blocks.code_point([-currents[0], currents[1]], params["ggs"])
 
 
+def test_reaching_out1_follows_the_rise_of_out1_admittance():
+    shorted = np.array([0.03, 0.06, 0.08])
+    admittances = np.array([6e-3 + 1e-3j, 6e-3 + 1e-3j, 12e-3 + 1e-3j])
+    found = blocks.reaching_out1(shorted, admittances, 1, 8e-3)
+    assert found[:2] == pytest.approx(shorted[:2], rel=1e-12)
+    assert found[2] == pytest.approx(0.08 * 8 / 14, rel=1e-12)
+    with pytest.raises(fit.FitError, match="every code"):
+        blocks.reaching_out1(shorted, admittances[:2], 1, 8e-3)
+
+
 # STAGE 2
 def stage2_data(g2, co=10.19e-12, cmix=0.6e-12):
     """The two runs of the stage-2 bench on the model's output network, at FREQ."""

@@ -163,12 +163,12 @@ def block_run(tmp_path, bend=1.0):
 def test_held_out_codes_within_tolerance(tmp_path):
     folder = block_run(tmp_path)
     line = records.held_out_check(folder, fit.read_card(folder / records.CARD))
-    assert "16 codes left out" in line and "tolerance 0.3 dB" in line and "tolerance 2 %" in line
+    assert "16 codes left out" in line and "tolerance 0.3 dB" in line and "tolerance 3 %" in line
 
 
 def test_held_out_codes_outside_tolerance_fail(tmp_path):
-    folder = block_run(tmp_path, bend=1.05)
-    with pytest.raises(records.RecordError, match=r"core current 4\.762 % \(code \d+, tolerance 2 %\)"):
+    folder = block_run(tmp_path, bend=1.06)
+    with pytest.raises(records.RecordError, match=r"core current 5\.660 % \(code \d+, tolerance 3 %\)"):
         records.held_out_check(folder, fit.read_card(folder / records.CARD))
     (folder / records.BLOCK_SWEEP).write_text("code va_v\n")
     with pytest.raises(records.RecordError, match="first line"):

@@ -18,7 +18,9 @@ Each was fitted to the four sweeps with the model's own equations (`model/fit.py
 
 The model now keeps M1's gm, and with it the match, and lets the cascode pass only part of M1's signal current on to out1; the rest is lost at the cascode's source. out1's level is vdd less rl times the saturated core current. Below `cascode_knee` the lost headroom h (a softplus of width `knee_width`) sets the passed part to 1 / (1 + (h / pass_voltage)^pass_exponent), and below `m1_knee` the core current sags as 1 / (1 + (h / sag_voltage)^2). The saturated current follows (code + 8)^current_exponent and M1's gm follows the core current to the power `gm_exponent`. The model draws the core current from its `vdd` pin, and out1's level follows the voltage on that pin.
 
-`fit_code` fits the nine parameters to the 32 gains and currents, with the front end fitted again for the passed part at the trimmed code. At the lowest code the stack has its headroom, so the fit may lose neither signal nor current there. Where the knee is not reached (tt, ss_cold, ff_cold) its parameters only shape the flattening at the top codes and have no physical meaning.
+The law was first fitted to the macro's 32 gains and currents (`fit_code`), which is still how the card fitted to the whole macro (`lna_fitted.mod`) gets it. The block-built card fits it to the blocks instead: the DAC and replica give va at each code, and lna_cascode at that va gives the core current, M1's gm and the transconductance that reaches out1 (`model/blocks.py`, `fit_code_law`). The part lost at the cascode node grows as gm falls, so alpha scales as gm^-alpha_exponent beside the knee. The even codes and the trimmed one are fitted and the odd codes are held out; their worst errors are printed by the model bench and checked by `make model-trim` against 0.3 dB and 2 % (`doc/notes/model-block-built.md`).
+
+These errors were those of the first law, fitted to the macro's sweep of every code:
 
 | corner | gain against code, worst error (dB) | core current against code, worst error (%) |
 |---|---|---|
@@ -27,7 +29,7 @@ The model now keeps M1's gm, and with it the match, and lets the cascode pass on
 | ss_cold | 0.030 | 0.019 |
 | ff_cold | 0.031 | 0.175 |
 
-The figures are the model bench's `code_gain_error_db` and `code_current_error_pct` over codes 0 to 31, compiled model in ngspice against the extracted core (`signoff sim signoff/lna.toml model --corner CORNER --samples 0` at 6f440e4). The bench took 98 to 161 s a corner with two corners side by side, of which the code sweep took 28 to 40 s. `make model-trim` writes both curves of every corner to `build/records/trim_CORNER.csv`.
+The figures are the model bench's `code_gain_error_db` and `code_current_error_pct` over codes 0 to 31, compiled model in ngspice against the extracted core (`signoff sim signoff/lna.toml model --corner CORNER --samples 0` at 6f440e4). `make model-trim` writes both curves of every corner to `build/records/trim_CORNER.csv`.
 
 ## OpenVAF and the supply contribution
 

@@ -4,6 +4,5 @@ The first version of `model/lna.va` wrote each capacitor as `c * ddt(V(a, b))`. 
 
 ## What the model does not follow
 
-- The fit makes the model's gain at 2.45 GHz equal to the transistors' (stage 2's transconductance is solved for it), so `model_agreement` checks that the compiled model, the fit and the load agree, not a prediction. The figures away from that point are the test: band edges, S11, NF and its slope, and IP1dB.
-- The gain and core current against the trim code are fitted to the sweep of every code (`doc/notes/model-code-law.md`), so their worst errors (0.116 dB and 0.17 %, at ss_hot) check the law's shape, not a prediction. Where the stack keeps its headroom the knee parameters carry no meaning.
-- The out1 pole fits near 1.3 to 1.5 GHz, inside the band, where the plan put it above 6 GHz; the transistor data agree (out1 lags its drive by 58 to 77 degrees across the band).
+- The first model was fitted to the whole macro, with stage 2's g2 solved so that its gain at 2.45 GHz equalled the transistors'. The model is now built from runs of each block alone (`doc/notes/model-block-built.md`), and the macro-fitted card is only kept beside it as `lna_fitted.mod`.
+- The first stage's charge, delays and body effect are taken at 2.45 GHz and held across the band, so the band edges are where the model departs most from the transistors (about 1 dB of edge gain at tt).
