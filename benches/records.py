@@ -321,19 +321,26 @@ def iip3_record(run, corner, out, powers=POWERS_DBM):
 
 # TWO TONES ON THE TRANSISTORS
 # 2.44 and 2.46 GHz and their products at 2.42 and 2.48 GHz repeat every 50 ns, so
-# the DFT takes two periods of the spacing, after 150 ns in which the detector-free
-# signal path settles from the trim's operating point. The extracted macro runs about
+# the DFT takes two periods of the spacing, after 150 ns of settling from the trim's
+# operating point. Into the mixer itself the products at -40 dBm a tone held the
+# switch pair's own, and the IM3 slope came out 3.45. The extracted macro runs about
 # 5 minutes a power at tt, so this record stays outside CI.
 TRANSISTOR_TONES_HZ = (2.44e9, 2.46e9)
-TRANSISTOR_POWERS_DBM = (-40, -36, -32)
+TRANSISTOR_POWERS_DBM = (-42, -38, -34)
 TRANSISTOR_STEP_S = 5e-12
 TRANSISTOR_SETTLE_S = 150e-9
 TRANSISTOR_WINDOW_S = 100e-9
 TRANSISTOR_COLUMNS = ("pin_dbm", "fundamental_db", "im3_db")
 
 
-def transistor_tone_runs(powers):
-    lines = []
+def transistor_tone_runs(powers, load):
+    """Control lines: the mixer swapped for its impedance at 2.45 GHz as a series RC,
+    then the two tones at each power."""
+    if not (load.real > 0.0 and load.imag < 0.0):
+        raise RecordError(f"the mixer's impedance {load:.4g} ohm is not a resistance with a capacitance")
+    capacitance = -1.0 / (2 * math.pi * bench.CENTRE * load.imag)
+    lines = ["alter @rmixer_link[resistance] = 1e12", "alter @rlinear_link[resistance] = 1m",
+             f"alter @rlinear[resistance] = {load.real:.9g}", f"alter @clinear[capacitance] = {capacitance:.9g}"]
     for power in powers:
         amplitude = rf.emf_amplitude(power)
         lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TRANSISTOR_TONES_HZ[0]:.7g} ]",
@@ -369,7 +376,11 @@ def transistor_iip3_record(run, corner, out, powers=TRANSISTOR_POWERS_DBM):
         raise RecordError(f"{netlist}: no netlist of the cells in the run")
     work = out / f"transistor_{corner}"
     work.mkdir(parents=True, exist_ok=True)
-    (work / "record_iip3_transistor.inc").write_text(transistor_tone_runs(powers))
+    try:
+        freq, load = rf.read_wrdata(folder / "model_load.txt", required=("v(mixer_in)",))
+    except rf.MeasurementError as error:
+        raise RecordError(str(error)) from None
+    (work / "record_iip3_transistor.inc").write_text(transistor_tone_runs(powers, bench.at(freq, load["v(mixer_in)"], bench.CENTRE)))
     run_deck(work, "record_iip3_transistor", header, folder / CARD, netlist=netlist)
     rows = transistor_levels(work, powers)
     path = out / f"iip3_transistor_{corner}.csv"

@@ -24,8 +24,8 @@ FLAT = 0.03
 # M1's transconductance and stage 2's transfer may turn by up to 60 degrees from
 # the ideal; a swapped sign turns them by 180.
 PHASE_LIMIT_DEG = 60.0
-# The code law is fitted on the even codes and checked on the odd ones. The DAC's
-# 1-LSB leg steps every odd code off a smooth law by up to 2.1 % of current (ss_cold).
+# The code law is fitted on the even codes and checked on the odd ones. Code 31 lies
+# past the last fitted code and misses the block's current by up to 2.1 % (ss_cold).
 HELD_OUT_TOLERANCE_DB = 0.3
 HELD_OUT_CURRENT_PCT = 3.0
 

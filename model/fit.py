@@ -480,28 +480,6 @@ def fit_compression(params, code, ip1db_dbm):
     return _out1_per_emf(params, code) * emf_amplitude(ip1db_dbm) / tanh_p1db_drive()
 
 
-def refine_vlim(params, measure, target_dbm, count=5, tolerance_db=0.02):
-    """Secant steps on log(vlim) until measure(params) gives the target input P1dB.
-
-    The mixer fixture compresses too, which the tanh law alone leaves out, so
-    the bench measures the model in its deck. measure returns the P1dB in dBm.
-    """
-    log_vlim = [math.log(params["vlim"])]
-    errors = [measure(params) - target_dbm]
-    slope = 20.0 / math.log(10.0)  # dB of P1dB per neper of vlim, for a lone tanh
-    for _ in range(count):
-        if abs(errors[-1]) <= tolerance_db:
-            break
-        if len(errors) > 1 and errors[-1] != errors[-2]:
-            slope = (errors[-1] - errors[-2]) / (log_vlim[-1] - log_vlim[-2])
-        if not slope > 0.0:
-            raise FitError("the model's P1dB does not rise with vlim")
-        log_vlim.append(log_vlim[-1] - errors[-1] / slope)
-        params = dict(params, vlim=math.exp(log_vlim[-1]))
-        errors.append(measure(params) - target_dbm)
-    return params
-
-
 def compression_db(params, code, powers_dbm):
     """Gain change of the model at each input power, from its tanh law."""
     drive = _out1_per_emf(params, code) * np.array([emf_amplitude(p) for p in powers_dbm])

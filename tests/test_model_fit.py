@@ -210,20 +210,6 @@ def test_compression_recovers_vlim():
     assert fit.fit_compression(params, 20, p1db + 20 * math.log10(2)) == pytest.approx(0.6, rel=1e-9)
 
 
-def test_refine_vlim_converges_with_a_flatter_law():
-    def measure(params):
-        return -20.0 + 0.6 * 20 * math.log10(params["vlim"] / 0.3)
-
-    found = fit.refine_vlim(dict(CARD, vlim=0.2), measure, -20.0)
-    assert measure(found) == pytest.approx(-20.0, abs=0.02)
-    assert found["vlim"] == pytest.approx(0.3, rel=0.01)
-
-
-def test_refine_vlim_with_falling_p1db_fails():
-    with pytest.raises(fit.FitError, match="does not rise"):
-        fit.refine_vlim(dict(CARD, vlim=0.2), lambda params: -20.0 - 8 * math.log(params["vlim"] / 0.3), -20.0)
-
-
 # WHOLE FIT, CARD AND BENCH INPUTS
 def test_whole_fit_recovers_its_own_model():
     params = dict(FITTED, code=16)

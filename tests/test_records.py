@@ -193,7 +193,11 @@ def test_transistor_levels_known_answer_and_missing_file(tmp_path):
 
 
 def test_transistor_tone_runs_set_both_tones_at_every_power():
-    text = records.transistor_tone_runs((-40, -32))
+    text = records.transistor_tone_runs((-40, -32), 280.0 - 75.0j)
     assert text.count("tran ") == 2 and text.count("linearize v(mix)") == 2
     assert f"{rf.emf_amplitude(-32):.9g} 2.46e+09" in text
     assert "record_iip3_transistor_-40dbm.txt" in text
+    assert "alter @rlinear[resistance] = 280" in text
+    assert f"alter @clinear[capacitance] = {1 / (2 * np.pi * 2.45e9 * 75.0):.9g}" in text
+    with pytest.raises(records.RecordError, match="not a resistance with a capacitance"):
+        records.transistor_tone_runs((-40,), 280.0 + 75.0j)

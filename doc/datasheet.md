@@ -244,93 +244,115 @@ Each reading must wait at least five time constants of the detector after the so
 
 ## Behavioural model
 
-`model/lna.va` is a Verilog-A model of the macro for receiver simulations without the kit. `make model` compiles it with OpenVAF into `build/model/lna.osdi`, which ngspice loads with `pre_osdi`. Its pins are in (the pad), out (mix), vdd and gnd, and it is used with the board coils inside, so a receiver bench connects a 50 ohm source to in and its mixer to out:
+`model/lna.va` is a Verilog-A model of the macro for receiver simulations without the kit. `make model` compiles it with OpenVAF into `build/model/lna.osdi`, which ngspice loads with `pre_osdi`. Its pins are in (the pad), out (mix), vdd and gnd, and it is used with the board parts inside (coils, pads and the vss_rf and vdd bond wires), so a receiver bench connects a 50 ohm source to in and its mixer to out:
 
 ```
-Nlna rf_in mix vdd 0 lna_fit
-.model lna_fit lna cin=... (one card a corner, written by the model bench)
+Nlna rf_in mix vdd 0 lna_blocks
+.model lna_blocks lna cin=... (one card a corner, written by the model bench)
 ```
 
-The model contains the two-resonator match as lumped elements, M1 as a degenerated transconductor with its Cgs, the out1 pole, stage 2 as a transconductor that saturates as vlim tanh(v/vlim), the output resistance and Co, and equivalent input noise sources for the NF and its slope. The trim code is a parameter. It sets the core current, drawn from vdd, and M1's gm, and below a headroom knee the cascode passes only part of M1's signal current to out1, which is how the gain turns over at the top codes at ss_hot (`doc/notes/model-code-law.md`).
+The model contains the two-resonator match as lumped capacitors on vss_rf, which returns to gnd through its bond wire and through the vdd decoupling and the vdd bond wire. M1 is a degenerated transconductor with its Cgs and that capacitance's loss, a body transconductance, a delay of its channel current and its channel noise between src and out1. The cascode passes part of M1's current to out1 with a further delay, and out1 carries R_L, its capacitance and stage 2's load. Stage 2 is a transconductor that saturates as vlim tanh(v/vlim), with its drain network, Co and mix's own shunt. The trim code is a parameter. It sets the core current, drawn from vdd, and M1's gm, and the part of M1's current that reaches out1 falls at low codes (the cascode node) and, below a headroom knee, at high codes (`doc/notes/model-code-law.md`).
 
-The `model` bench of every sign-off run fits a card at each corner from the transistor runs of the extracted core (ac across the band, `.noise`, an eight-step compression sweep, and gain and core current at every code from 0 to 31), runs the compiled model, and prints its figures beside the transistors'. The gain at 2.45 GHz at the trimmed code is a fitted point, so the band edges, S11, NF, IP1dB and the sweep against code are the real comparison.
+The `model` bench builds a card at each corner from runs of each block alone at the corner's trimmed bias, which the macro's trim search on its operating point sets: the match's capacitors from lna_match's admittances, M1 and the stack from lna_cascode's, stage 2 from lna_stage2 into the mixer fixture, and the current against code from the DAC into the replica and the cascode at each code's va (`doc/notes/model-block-built.md`). Nothing is fitted to the macro's gain. The bench then runs the model and the macro and prints the model's figures beside the transistors'; `gain_error_db` is the `model_agreement` row.
 
-| figure, model against transistors | tt | ss_hot | ss_cold | ff_cold |
+| figure, block-built model against transistors | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain at 2.45 GHz, error (dB) | 0.006 | 0.007 | 0.008 | 0.006 |
-| gain against code 0 to 31, worst error (dB) | 0.048 | 0.116 | 0.030 | 0.031 |
-| core current against code 0 to 31, worst error (%) | 0.044 | 0.169 | 0.019 | 0.175 |
+| gain at 2.45 GHz, macro / model (dB) | 17.80 / 17.32 | 18.17 / 17.57 | 18.71 / 17.97 | 17.42 / 16.64 |
+| gain at 2.45 GHz, error (dB), row model_agreement | 0.48 | 0.60 | 0.75 | 0.78 |
+| gain at 2.2 and 2.7 GHz, error (dB) | 1.03 | 1.41 | 1.49 | 1.35 |
+| S11 at 2.2 and 2.7 GHz, macro / model (dB) | -19.2 / -18.7 | -17.3 / -16.2 | -15.4 / -15.4 | -17.1 / -22.2 |
+| NF at 2.45 GHz, macro / model (dB) | 3.10 / 3.32 | 4.01 / 4.33 | 2.78 / 3.08 | 2.43 / 2.55 |
+| input P1dB, macro / model (dBm) | -19.4 / -19.5 | -20.7 / -18.9 | -20.3 / -19.9 | -19.5 / -19.4 |
+| gain against code 0 to 31, worst error (dB) | 2.76 | 4.11 | 3.30 | 1.73 |
+| core current against code 0 to 31, worst error (%) | 1.57 | 2.01 | 2.13 | 1.68 |
+| code law on the codes left out of its fit, transconductance to out1 (dB) | 0.028 | 0.143 | 0.036 | 0.025 |
+| code law on the codes left out of its fit, core current (%) | 1.57 | 2.01 | 2.13 | 1.68 |
 
-The model's S11, edge gain, NF and IP1dB stand beside the transistors' in the side-by-side table of [Electrical characteristics](#electrical-characteristics). The model's worst S11 in the band lies 0.6 dB above the transistors' at tt and 1.2 dB above at ff_cold, and its edge gain 0.2 to 0.6 dB below.
+The model's gain lies 0.5 to 0.8 dB under the macro's at every corner, most of it in the match (pad to res2). Its S11, NF and IP1dB follow the transistors without being fitted to them. The first stage's charge, delays and body effect are taken at 2.45 GHz, which leaves 1.1 to 1.5 dB of edge gain.
+
+The code law is fitted to the block runs at the even codes and the trimmed one. Its errors on the odd codes are fit-free checks and are printed by the bench (`code_law_held_out_db` and `code_law_held_out_current_pct`). Fit residuals, which a fit tunes and which therefore test nothing, are the law's errors on the codes it was fitted on, and every figure of the macro-fitted card below.
+
+The bench also writes `lna_fitted.mod` (model `lna_fitted`), a card fitted to the whole macro at the trimmed code for receiver teams that want its figures there. Its gain at 2.45 GHz, S11, NF, IP1dB and gain against code are all fit residuals: stage 2's transconductance is solved for the macro's gain, the noise sources for its NF curve, vlim for its P1dB and the code law for its 32 gains. It is not compared with anything.
 
 ### Parameters
 
-The fitted cards of the sign-off run, printed by `make model-table RUN=...`. The coils, R1, C23, R_B, R_L and Co are fixed at the drawn or board values. Where the headroom knee is not reached (tt, ss_cold and ff_cold) the knee parameters only shape the flattening of the gain at the top codes and have no physical meaning.
+The block-built cards, printed by `make model-table RUN=build/model-corners` from the run above. The coils and their loss at Q = 30, the pads, the two bond wires, R_B and the DAC's base are board or drawn values; every other parameter comes from a block run. Where the headroom knee is not reached (tt, ss_cold and ff_cold) the knee parameters only shape the gain at the top codes and have no physical meaning.
 
 | parameter | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| cin | 148.48 fF | 144.56 fF | 144.67 fF | 99.323 fF |
-| c01 | 1.3685 pF | 1.5116 pF | 1.5272 pF | 1.2013 pF |
+| cin | 152.95 fF | 152.95 fF | 152.95 fF | 152.95 fF |
+| c01 | 1.3766 pF | 1.539 pF | 1.539 pF | 1.2229 pF |
 | l1 | 2.7 nH | 2.7 nH | 2.7 nH | 2.7 nH |
-| c1 | 401.39 fF | 450.12 fF | 431.97 fF | 367.99 fF |
+| c1 | 404.1 fF | 434.03 fF | 434.03 fF | 376.21 fF |
 | r1 | 1.2469 kohm | 1.2469 kohm | 1.2469 kohm | 1.2469 kohm |
-| c12 | 638.18 fF | 703.98 fF | 718.55 fF | 577.34 fF |
+| c12 | 643.39 fF | 721.6 fF | 721.6 fF | 569.79 fF |
 | l2 | 2.575 nH | 2.575 nH | 2.575 nH | 2.575 nH |
-| c2 | 956.56 fF | 1.0445 pF | 1.0366 pF | 1.0205 pF |
-| r2 | 258.59 ohm | 227.56 ohm | 231.74 ohm | 206.3 ohm |
-| c23 | 8.32 pF | 8.32 pF | 8.32 pF | 8.32 pF |
+| c2 | 228.09 fF | 237.31 fF | 237.31 fF | 219.68 fF |
+| r2 | 1.1892 kohm | 1.1892 kohm | 1.1892 kohm | 1.1892 kohm |
+| c23 | 8.6766 pF | 9.6936 pF | 9.6936 pF | 7.7136 pF |
 | rb | 20 kohm | 20 kohm | 20 kohm | 20 kohm |
-| cgs | 550.37 fF | 518.5 fF | 487.34 fF | 347.15 fF |
+| cg | 471.92 fF | 449.15 fF | 460.94 fF | 499.53 fF |
+| lrf | 500 pH | 500 pH | 500 pH | 500 pH |
+| cdd | 10.58 pF | 11.758 pF | 11.827 pF | 9.4275 pF |
+| rdd | 7.9626 ohm | 9.902 ohm | 8.6825 ohm | 6.5478 ohm |
+| ldd | 500 pH | 500 pH | 500 pH | 500 pH |
+| cgs | 1.1205 pF | 1.1118 pF | 1.1104 pF | 1.0748 pF |
 | ls | 900 pH | 900 pH | 900 pH | 900 pH |
-| gm | 78.184 mS | 108.07 mS | 100.82 mS | 63.415 mS |
+| csrc | 708.02 fF | 812.82 fF | 793.27 fF | 634.2 fF |
+| ggs | 1.6775 mS | 2.0358 mS | 1.917 mS | 1.1979 mS |
+| gmb | 15.408 mS | 14.097 mS | 13.904 mS | 16.042 mS |
+| gm_delay | 8.8726 ps | 10.21 ps | 10.534 ps | 7.7211 ps |
+| out1_delay | 23.54 ps | 28.526 ps | 29.2 ps | 19.461 ps |
+| cgd | 12.522 fF | 15.709 fF | 8.8239 fF | 11.762 fF |
+| alpha | 962.57e-3 | 976.69e-3 | 941.94e-3 | 986.07e-3 |
+| alpha_exponent | 1.8555 | 2.4704 | 1.5983 | 2.7609 |
+| gm | 63.792 mS | 58.591 mS | 65.586 mS | 67.557 mS |
 | code | 16 | 15 | 11 | 15 |
 | base_units | 8 LSB | 8 LSB | 8 LSB | 8 LSB |
-| core_current | 4.2462 mA | 4.5458 mA | 3.5531 mA | 3.7923 mA |
-| current_exponent | 879.71e-3 | 897.09e-3 | 927.21e-3 | 857.93e-3 |
-| gm_exponent | 841.09e-3 | 847.11e-3 | 899.29e-3 | 632.77e-3 |
-| rl | 170 ohm | 170 ohm | 170 ohm | 170 ohm |
-| cl | 692.34 fF | 746.44 fF | 761.38 fF | 624.84 fF |
-| cascode_knee | 1.5075 V | 700.94 mV | 1.62 V | 1.6346 V |
-| m1_knee | 1.6377 V | 886.69 mV | 822.89 mV | 1.8382 V |
-| knee_width | 12.56 mV | 30.786 mV | 334.64 mV | 33.212 mV |
-| pass_voltage | 2.6927 V | 28.627 mV | 1.7177 V | 4.4618 V |
-| pass_exponent | 1.7351 | 406.14e-3 | 3.7021 | 932.69e-3 |
-| sag_voltage | 6.0631 V | 1.3372 V | 2.8888 V | 3.8112 V |
-| g2 | 25.811 mS | 21.993 mS | 25.183 mS | 29.959 mS |
-| vlim | 282.82 mV | 253.68 mV | 253.68 mV | 261.21 mV |
-| rout | 54.111 ohm | 61.702 ohm | 55.715 ohm | 49.679 ohm |
-| cout | 433.44 fF | 389.15 fF | 359.86 fF | 478.79 fF |
-| co | 10.19 pF | 10.19 pF | 10.19 pF | 10.19 pF |
-| noise_voltage | 452.59 pV/rtHz | 466.96 pV/rtHz | 416.07 pV/rtHz | 397.17 pV/rtHz |
-| noise_current | 1.5702 pA/rtHz | 0 A/rtHz | 0 A/rtHz | 3.8903 pA/rtHz |
+| core_current | 4.3744 mA | 4.6219 mA | 3.739 mA | 3.9681 mA |
+| current_exponent | 917.16e-3 | 924.16e-3 | 985.99e-3 | 904.59e-3 |
+| gm_exponent | 850.42e-3 | 889.37e-3 | 841.29e-3 | 777.37e-3 |
+| rl | 161.61 ohm | 194.92 ohm | 179.86 ohm | 133.98 ohm |
+| cl | 338.17 fF | 368.03 fF | 340.8 fF | 318.92 fF |
+| gin2 | 897.85 uS | 859.41 uS | 908.62 uS | 1.0084 mS |
+| cascode_knee | 1.4116 V | 550.2 mV | 1.2179 V | 1.6016 V |
+| m1_knee | 1.6629 V | 862.26 mV | 1.62 V | 1.98 V |
+| knee_width | 5 mV | 41.267 mV | 5 mV | 46.894 mV |
+| pass_voltage | 2.8368 V | 136.16 mV | 2.8239 V | 5 V |
+| pass_exponent | 1.8123 | 442.97e-3 | 1.7473 | 1.0831 |
+| sag_voltage | 3.1912 V | 1.562 V | 3.1384 V | 2.2062 V |
+| g2 | 25.649 mS | 22.219 mS | 25.315 mS | 30.586 mS |
+| vlim | 283.97 mV | 308.85 mV | 262.74 mV | 264.01 mV |
+| rout | 59.514 ohm | 69.257 ohm | 62.531 ohm | 51.377 ohm |
+| cout | 510.89 fF | 495.78 fF | 494.94 fF | 522.6 fF |
+| co | 10.722 pF | 11.976 pF | 11.977 pF | 9.5353 pF |
+| cmix | 77.176 fF | 77.072 fF | 77.12 fF | 77.323 fF |
+| noise_voltage | 242.6 pV/rtHz | 287.84 pV/rtHz | 244.8 pV/rtHz | 221.66 pV/rtHz |
+| noise_current | 3.7335 pA/rtHz | 4.1907 pA/rtHz | 3.2905 pA/rtHz | 3.2905 pA/rtHz |
+| noise_drain | 39.839 pA/rtHz | 46.549 pA/rtHz | 33.172 pA/rtHz | 31.817 pA/rtHz |
 
 ### Trim-code sweep
 
-`make model-trim RUN=build/signoff/lna` runs the compiled model at every code from 0 to 31 at each corner and writes the model's and the transistors' gain and core current to `build/records/trim_<corner>.csv`.
+`make model-trim RUN=build/signoff/lna` runs the compiled model at every code from 0 to 31 at each corner and writes the model's and the transistors' gain and core current to `build/records/trim_<corner>.csv`. It also checks the card's code law against the block runs at the codes left out of its fit, within 0.3 dB on the transconductance that reaches out1 and 3 % on the core current, and fails beyond either.
 
-| corner | trimmed code | transistor gain at code 0 / 8 / 16 / 24 / 31 (dB) | peak gain (dB) at code | core current at code 0 / 16 / 31 (mA) | model's worst gain error (dB) | model's worst current error (%) |
-|---|---|---|---|---|---|---|
-| tt | 16 | 15.4 / 17.2 / 17.8 / 18.0 / 17.9 | 18.00 at 25 | 1.61 / 4.21 / 6.35 | 0.048 | 0.044 |
-| ss_hot | 15 | 15.8 / 18.1 / 17.9 / 11.5 / 8.9 | 18.36 at 12 | 1.69 / 4.53 / 6.29 | 0.116 | 0.169 |
-| ss_cold | 11 | 15.8 / 18.3 / 19.2 / 19.6 / 19.5 | 19.60 at 26 | 1.28 / 3.54 / 5.51 | 0.030 | 0.019 |
-| ff_cold | 15 | 15.7 / 17.1 / 17.5 / 17.6 / 17.5 | 17.56 at 24 | 1.47 / 3.73 / 5.49 | 0.030 | 0.175 |
+| corner | trimmed code | transistor gain at code 0 / 8 / 16 / 24 / 31 (dB) | model gain at the same codes (dB) |
+|---|---|---|---|
+| tt | 16 | 15.4 / 17.2 / 17.8 / 18.0 / 17.9 | 12.7 / 16.1 / 17.3 / 17.8 / 18.0 |
+| ss_hot | 15 | 15.8 / 18.1 / 17.9 / 11.5 / 8.9 | 11.7 / 16.4 / 17.5 / 13.9 / 12.1 |
+| ss_cold | 11 | 15.8 / 18.3 / 19.2 / 19.6 / 19.5 | 12.5 / 17.2 / 18.9 / 19.6 / 19.9 |
+| ff_cold | 15 | 15.7 / 17.1 / 17.5 / 17.6 / 17.5 | 14.0 / 16.1 / 16.7 / 16.9 / 16.9 |
 
-The record passed at every corner. Away from ss_hot the gain rises by 2 to 4 dB from code 0 to the trimmed code and then flattens, which is what the constant-gm trim relies on. At ss_hot it turns over at code 12 and falls below the specification's 13 dB from code 23 on (see [Limitations](#limitations)).
+The record passed at every corner (`make model-trim RUN=build/model-corners`, on the block-built cards of the run above). On the held-out codes the law stays within 0.143 dB and 2.13 % of the block runs, the worst current at code 31, past the last fitted code. The assembled model's gain against code departs from the transistors' far more, by up to 2.8 dB at tt and 4.1 dB at ss_hot, both at code 0. Cgs, its loss, the channel delays and out1's capacitance are taken at the trimmed bias and held at every code, so the model is good near the trimmed code only. At ss_hot, where the stack leaves saturation above code 16, the model's gain falls 2 to 3 dB less than the transistors'. Away from ss_hot the transistors' gain rises by 2 to 4 dB from code 0 to the trimmed code and then flattens, which is what the constant-gm trim relies on (see [Limitations](#limitations)).
 
 ![Gain and core current against the trim code](datasheet/trim_sweep.png)
 
 ### Two-tone IIP3
 
-`make model-iip3 RUN=build/signoff/lna RECORD_JOBS=4` drives the model at each corner with two tones at 2449.5 and 2450.5 MHz, -50 to -35 dBm a tone in 3 dB steps, into the mixer fixture. Each power is a 4 us transient whose last 2 us (two periods of the tone spacing) go through a DFT. The mixer fixture makes third-order products of its own, near -112 dBm at -50 dBm a tone at tt, so every power is run again with stage 2 made linear and those products are subtracted (`doc/notes/model-iip3-record.md`). The record fails when the slope of the fundamental leaves 1 +/- 0.1 or that of IM3 leaves 3 +/- 0.3. It is a record of the model, not of the transistors, whose two-tone run is too long for CI.
+`make model-iip3 RUN=build/signoff/lna RECORD_JOBS=4` drives the model at each corner with two tones at 2449.5 and 2450.5 MHz, -50 to -35 dBm a tone in 3 dB steps, into the mixer fixture. Each power is a 4 us transient whose last 2 us (two periods of the tone spacing) go through a DFT. The mixer fixture makes third-order products of its own, near -112 dBm at -50 dBm a tone at tt, so every power is run again with stage 2 made linear and those products are subtracted (`doc/notes/model-iip3-record.md`). The record fails when the slope of the fundamental leaves 1 +/- 0.1 or that of IM3 leaves 3 +/- 0.3.
 
-| corner | IIP3 (dBm a tone) | slope of the fundamental | slope of IM3 | IIP3 above the model's input P1dB (dB) |
-|---|---|---|---|---|
-| tt | -10.9 | 0.990 | 2.974 | 8.5 |
-| ss_hot | -11.9 | 0.989 | 2.972 | 8.8 |
-| ss_cold | -11.7 | 0.984 | 2.960 | 8.6 |
-| ff_cold | -11.2 | 0.991 | 2.977 | 8.4 |
+The model's only nonlinearity is stage 2's tanh, whose vlim comes from stage 2's own compression, so its IIP3 follows from its P1dB and carries no two-tone information of the transistors. The transistors' IIP3 at tt comes from one two-tone run of the extracted macro, outside CI: `make transistor-iip3 RUN=build/model-corners` (tones at 2.44 and 2.46 GHz, -42, -38 and -34 dBm a tone, a 250 ns transient whose last 100 ns go through a DFT, after the trim search, with the mixer swapped for its impedance at 2.45 GHz as a series RC). Into the mixer itself, at -40 to -32 dBm a tone, the IM3 slope came out 3.45 and the intercept of each power fell from -7.2 to -9.1 dBm, because the switch pair makes products of its own as large as the macro's at the lowest power (`doc/notes/model-iip3-record.md`).
 
-The record passed at every corner (`make model-iip3 RUN=build/signoff/lna RECORD_JOBS=4`, 13 minutes). The products lie at 180 degrees from the tones' own product, and the one-tone floor lies 45 dB or more under the lowest IM3. The mixer fixture's own products that were taken out ran from -124 to -78 dBm over the powers and corners.
+IIP3_TABLE
 
 ![Two-tone products](datasheet/two_tone.png)
 

@@ -18,7 +18,7 @@ Each was fitted to the four sweeps with the model's own equations (`model/fit.py
 
 The model now keeps M1's gm, and with it the match, and lets the cascode pass only part of M1's signal current on to out1; the rest is lost at the cascode's source. out1's level is vdd less rl times the saturated core current. Below `cascode_knee` the lost headroom h (a softplus of width `knee_width`) sets the passed part to 1 / (1 + (h / pass_voltage)^pass_exponent), and below `m1_knee` the core current sags as 1 / (1 + (h / sag_voltage)^2). The saturated current follows (code + 8)^current_exponent and M1's gm follows the core current to the power `gm_exponent`. The model draws the core current from its `vdd` pin, and out1's level follows the voltage on that pin.
 
-The law was first fitted to the macro's 32 gains and currents (`fit_code`), which is still how the card fitted to the whole macro (`lna_fitted.mod`) gets it. The block-built card fits it to the blocks instead: the DAC and replica give va at each code, and lna_cascode at that va gives the core current, M1's gm and the transconductance that reaches out1 (`model/blocks.py`, `fit_code_law`). The part lost at the cascode node grows as gm falls, so alpha scales as gm^-alpha_exponent beside the knee. The even codes and the trimmed one are fitted and the odd codes are held out; their worst errors are printed by the model bench and checked by `make model-trim` against 0.3 dB and 2 % (`doc/notes/model-block-built.md`).
+The law was first fitted to the macro's 32 gains and currents (`fit_code`), which is still how the card fitted to the whole macro (`lna_fitted.mod`) gets it. The block-built card fits it to the blocks instead: the DAC and replica give va at each code, and lna_cascode at that va gives the core current, M1's gm and the transconductance that reaches out1 (`model/blocks.py`, `fit_code_law`). The part lost at the cascode node grows as gm falls, so alpha scales as gm^-alpha_exponent beside the knee. The even codes and the trimmed one are fitted and the odd codes are held out; their worst errors are printed by the model bench and checked by `make model-trim` against 0.3 dB and 3 % (`doc/notes/model-block-built.md`).
 
 These errors were those of the first law, fitted to the macro's sweep of every code:
 
