@@ -268,7 +268,7 @@ The `model` bench builds a card at each corner from runs of each block alone at 
 | code law on the codes left out of its fit, transconductance to out1 (dB) | 0.028 | 0.143 | 0.036 | 0.025 |
 | code law on the codes left out of its fit, core current (%) | 1.57 | 2.01 | 2.13 | 1.68 |
 
-The model's gain lies 0.5 to 0.8 dB under the macro's at every corner, most of it in the match (pad to res2). Its S11, NF and IP1dB follow the transistors without being fitted to them. The first stage's charge, delays and body effect are taken at 2.45 GHz, which leaves 1.1 to 1.5 dB of edge gain.
+The model's gain lies 0.5 to 0.8 dB under the macro's at every corner, most of it in the match (pad to res2). Its S11, NF and IP1dB follow the transistors without being fitted to them. The first stage's charge, delays and body effect are taken at 2.45 GHz, which leaves 1.0 to 1.5 dB of error in the edge gain. The figures come from `signoff sim signoff/lna.toml model -j 1 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model-corners` on the extracted core, 130 to 170 s a corner.
 
 The code law is fitted to the block runs at the even codes and the trimmed one. Its errors on the odd codes are fit-free checks and are printed by the bench (`code_law_held_out_db` and `code_law_held_out_current_pct`). Fit residuals, which a fit tunes and which therefore test nothing, are the law's errors on the codes it was fitted on, and every figure of the macro-fitted card below.
 
@@ -352,7 +352,12 @@ The record passed at every corner (`make model-trim RUN=build/model-corners`, on
 
 The model's only nonlinearity is stage 2's tanh, whose vlim comes from stage 2's own compression, so its IIP3 follows from its P1dB and carries no two-tone information of the transistors. The transistors' IIP3 at tt comes from one two-tone run of the extracted macro, outside CI: `make transistor-iip3 RUN=build/model-corners` (tones at 2.44 and 2.46 GHz, -42, -38 and -34 dBm a tone, a 250 ns transient whose last 100 ns go through a DFT, after the trim search, with the mixer swapped for its impedance at 2.45 GHz as a series RC). Into the mixer itself, at -40 to -32 dBm a tone, the IM3 slope came out 3.45 and the intercept of each power fell from -7.2 to -9.1 dBm, because the switch pair makes products of its own as large as the macro's at the lowest power (`doc/notes/model-iip3-record.md`).
 
-IIP3_TABLE
+| run | IIP3 (dBm a tone) | slope of the fundamental | slope of IM3 | command |
+|---|---|---|---|---|
+| block-built model, tt | -10.96 | 0.990 | 2.974 | `make model-iip3 RUN=build/model-corners RECORD_CORNERS=tt` (11 minutes) |
+| transistors, extracted macro, tt | -9.47 | 0.990 | 3.026 | `make transistor-iip3 RUN=build/model-corners` (15 minutes) |
+
+The model's IIP3 lies 1.5 dB under the transistors' and 8.5 dB above its own input P1dB (-19.5 dBm). The model's products lie at 180 degrees from the tones' own product and 68 dB over the one-tone floor; the mixer's own products that were taken out ran from -110.8 to -80.0 dBm. The model record was run at tt only on the block-built cards; the other corners were not run again.
 
 ![Two-tone products](datasheet/two_tone.png)
 
@@ -393,7 +398,7 @@ Every figure of this datasheet comes from one of these runs. The circuit and lay
 |---|---|---|
 | rows at the corners and over mismatch, the controller's bench and flow, the model bench | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of 8db8e96 (`make test`, so `signoff run signoff/lna.toml`), exit 0, 41 minutes (2459 s) on 8 cores; a run of 5f0c82d, with the same circuits and benches, took 33 minutes |
 | schematic column | schematic with estimated wire loads | `signoff sim signoff/lna.toml ac noise p1db testmode trim --schematic --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at 26bb08d |
-| model figures and parameters | compiled Verilog-A model, fitted on the extracted core | the model bench of the same sign-off run |
+| model figures and parameters in [Behavioural model](#behavioural-model) | compiled Verilog-A model built from block runs of the extracted core | `signoff sim signoff/lna.toml model -j 1 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model-corners`; the model rows of the other tables still come from the fitted model of the sign-off run |
 | trim-code sweep and IIP3 records | compiled Verilog-A model | `make records RUN=build/signoff/lna RECORD_JOBS=4` on that sign-off run |
 | Touchstone checks | extracted core | `make touchstone RUN=build/signoff/lna` on that sign-off run |
 | curves | extracted core, and the model for the records | `make figures RUN=build/signoff/lna` on that sign-off run and its records |

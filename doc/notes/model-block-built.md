@@ -54,4 +54,4 @@ Gain against code is not followed as well as the law's held-out figures suggest:
 
 ## The row can fail
 
-`tests/test_model_agreement.py` takes the card of the tt run above (`tests/cases/card_blocks_tt.mod`, written by `python3 benches/model.py --case RUN_FOLDER CARD`, whose first line says so) and compares its gain with the macro's at tt. Against the macro as drawn it is within 1 dB; against the macro with Co at 10 fF (-6.35 dB, from `signoff sim signoff/lna.toml ac --corner tt --samples 0` on a copy with `tests/faults/co_10ff.patch` applied, recorded in `tests/cases/co_10ff_macro_tt.txt`) the error is 23.7 dB. With the patch, stage 2's block run sees the 10 fF itself, so the model's own gain falls as well and `co_10ff_model_gain` still fails `model_gain`. On such a copy, `signoff sim signoff/lna.toml model --corner tt --samples 0` read Co as 12.2 fF from stage 2's run and printed `model_gain_db` -6.11 against the macro's -6.35 dB (`gain_error_db` 0.24), so `model_gain` failed, as the fault expects.
+`tests/test_model_agreement.py` takes the card of the tt run above (`tests/cases/card_blocks_tt.mod`, written by `python3 benches/model.py --case RUN_FOLDER CARD`, whose first line says so) and compares its gain with the macro's at tt. Against the macro as drawn it is within 1 dB; against the macro with Co at 10 fF (-6.35 dB, from `signoff sim signoff/lna.toml ac --corner tt --samples 0` on a copy with `tests/faults/co_10ff.patch` applied, recorded in `tests/cases/co_10ff_macro_tt.txt`) the error is 23.7 dB (the card gives 17.33 dB). With the patch, stage 2's block run sees the 10 fF itself, so the model's own gain falls as well and `co_10ff_model_gain` still fails `model_gain`. On such a copy, `signoff sim signoff/lna.toml model --corner tt --samples 0` read Co as 12.2 fF from stage 2's run and printed `model_gain_db` -6.11 against the macro's -6.35 dB (`gain_error_db` 0.24), so `model_gain` failed, as the fault expects.
