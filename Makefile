@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all tables match match-table dac steps model check-generated check-calibration test pytest signoff pending calibrate flow system \
-	touchstone model-table figures model-trim model-iip3 records bond-sweep clean
+	touchstone model-table figures model-trim model-iip3 transistor-iip3 records bond-sweep clean
 
 all: rtl layout model check-generated
 
@@ -109,6 +109,11 @@ model-trim: model
 model-iip3: model
 	$(PYTHON) benches/records.py iip3 --run $(RUN) $(if $(RECORD_CORNERS),--corners $(RECORD_CORNERS)) --jobs $(RECORD_JOBS) --out build/records
 
+# Two tones on the extracted macro at tt, from the model bench's header and cells of
+# the run; about 16 minutes, so outside CI and outside `make records`.
+transistor-iip3: model
+	$(PYTHON) benches/records.py iip3-transistor --run $(RUN) --corners tt --out build/records
+
 # BOND WIRES, NOT RUN IN CI
 # The ac and noise benches at every corner with 0.5 to 1.0 nH on vdd, vss and vss_rf.
 bond-sweep: layout model
@@ -117,7 +122,7 @@ bond-sweep: layout model
 # RESULTS OF A SIGN-OFF RUN FOR THE RECEIVER
 # Both targets read a finished run, by default the last `signoff run signoff/lna.toml`.
 # touchstone needs the ac bench's runs at every corner (spec/ac/<corner>) and
-# model-table the model bench's cards (spec/model/<corner>/lna_fit.mod). To make
+# model-table the model bench's cards (spec/model/<corner>/lna_blocks.mod). To make
 # only those, run `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
 # --samples 0 --out DIR` (or the model bench) and pass RUN=DIR.
 

@@ -3,6 +3,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,13 +20,14 @@ if __name__ == "__main__":
 import rf
 from benches import model as bench
 from benches.corners import specification_corners
-from model import fit
+from model import blocks, fit
 from rf import intermod
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = tuple(specification_corners())
 CARD = bench.CARD
 SWEEP = bench.SWEEP
+BLOCK_SWEEP = bench.BLOCK_SWEEP
 OSDI = ROOT / "build/model/lna.osdi"
 
 TRIM_COLUMNS = ("code", "model_gain_db", "model_current_ma", "transistor_gain_db", "transistor_current_ma")
@@ -93,8 +95,9 @@ def sweep_of(folder):
 
 
 # NGSPICE
-def run_deck(work, name, header, card):
-    """Run a deck of benches/ on the fitted card, as the sign-off runs the model bench.
+def run_deck(work, name, header, card, netlist=None):
+    """Run a deck of benches/ on the block-built card (and the run's cells where a netlist
+    is given), as the sign-off runs the model bench.
 
     A failed run leaves its log in work and raises RecordError."""
     work = work.resolve()
@@ -107,7 +110,8 @@ def run_deck(work, name, header, card):
     text = text.replace(f".include {CARD}", f".include {card}")
     text = text.replace(f".include {name}.inc", f".include {work / name}.inc")
     deck = work / f"{name}.sp"
-    deck.write_text(f"* {name} at {work.name}\n.include {header}\n{text}\n.end\n")
+    cells = f".include {netlist}\n" if netlist else ""
+    deck.write_text(f"* {name} at {work.name}\n.include {header}\n{cells}{text}\n.end\n")
     started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(work)))
@@ -188,8 +192,30 @@ def trim_record(run, corner, out):
         raise RecordError(f"{failure or 'the model run printed too few codes'}; "
                           f"{path} holds {len(done)} of {fit.CODES} codes")
     gain, gain_code, current, current_code = trim_errors(read_csv(path, TRIM_COLUMNS, fit.CODES))
-    return (f"{corner}: code {card['code']}, worst gain error {gain:.3f} dB (code {gain_code}), "
+    line = (f"{corner}: code {card['code']}, worst gain error {gain:.3f} dB (code {gain_code}), "
             f"worst current error {current:.3f} % (code {current_code})")
+    return line + "; " + held_out_check(folder, card)
+
+
+def held_out_check(folder, card):
+    """The card's code law against the block runs at the codes left out of its fit.
+
+    Raises RecordError when either error passes its tolerance."""
+    try:
+        table = blocks.read_block_sweep(folder / BLOCK_SWEEP)
+    except fit.FitError as error:
+        raise RecordError(str(error)) from None
+    supply = float(re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header_of(folder).read_text()).group(1))
+    codes = blocks.held_out(table["code"].astype(int), card["code"])
+    rows = np.isin(table["code"], codes)
+    transfer, transfer_code, current, current_code = blocks.law_errors(
+        dict(card, supply=supply), codes, table["core_current_a"][rows], table["reaching_s"][rows])
+    line = (f"code law on the {codes.size} codes left out of its fit: transconductance to out1 "
+            f"{transfer:.3f} dB (code {transfer_code}, tolerance {blocks.HELD_OUT_TOLERANCE_DB:g} dB), "
+            f"core current {current:.3f} % (code {current_code}, tolerance {blocks.HELD_OUT_CURRENT_PCT:g} %)")
+    if transfer > blocks.HELD_OUT_TOLERANCE_DB or current > blocks.HELD_OUT_CURRENT_PCT:
+        raise RecordError(line)
+    return line
 
 
 # IIP3 RECORD
@@ -206,7 +232,7 @@ def tone_runs(powers):
     lines = []
     for index, (power, upper, name) in enumerate(runs):
         if index == len(powers):
-            lines.append(f"altermod lna_fit vlim = {LINEAR_VLIM:g}")
+            lines.append(f"altermod lna_blocks vlim = {LINEAR_VLIM:g}")
         amplitude = rf.emf_amplitude(power)
         upper_amplitude = 0.0 if upper is None else amplitude
         lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TONES_HZ[0]:.7g} ]",
@@ -293,10 +319,89 @@ def iip3_record(run, corner, out, powers=POWERS_DBM):
     return line, not misses
 
 
+# TWO TONES ON THE TRANSISTORS
+# 2.44 and 2.46 GHz and their products at 2.42 and 2.48 GHz repeat every 50 ns, so
+# the DFT takes two periods of the spacing, after 150 ns of settling from the trim's
+# operating point. Into the mixer itself the products at -40 dBm a tone held the
+# switch pair's own, and the IM3 slope came out 3.45. The extracted macro runs about
+# 5 minutes a power at tt, so this record stays outside CI.
+TRANSISTOR_TONES_HZ = (2.44e9, 2.46e9)
+TRANSISTOR_POWERS_DBM = (-42, -38, -34)
+TRANSISTOR_STEP_S = 5e-12
+TRANSISTOR_SETTLE_S = 150e-9
+TRANSISTOR_WINDOW_S = 100e-9
+TRANSISTOR_COLUMNS = ("pin_dbm", "fundamental_db", "im3_db")
+
+
+def transistor_tone_runs(powers, load):
+    """Control lines: the mixer swapped for its impedance at 2.45 GHz as a series RC,
+    then the two tones at each power."""
+    if not (load.real > 0.0 and load.imag < 0.0):
+        raise RecordError(f"the mixer's impedance {load:.4g} ohm is not a resistance with a capacitance")
+    capacitance = -1.0 / (2 * math.pi * bench.CENTRE * load.imag)
+    lines = ["alter @rmixer_link[resistance] = 1e12", "alter @rlinear_link[resistance] = 1m",
+             f"alter @rlinear[resistance] = {load.real:.9g}", f"alter @clinear[capacitance] = {capacitance:.9g}"]
+    for power in powers:
+        amplitude = rf.emf_amplitude(power)
+        lines += [f"alter @vtone_low[sin] = [ 0 {amplitude:.9g} {TRANSISTOR_TONES_HZ[0]:.7g} ]",
+                  f"alter @vtone_high[sin] = [ 0 {amplitude:.9g} {TRANSISTOR_TONES_HZ[1]:.7g} ]",
+                  f"tran {TRANSISTOR_STEP_S:g} {TRANSISTOR_SETTLE_S + TRANSISTOR_WINDOW_S:g} "
+                  f"{TRANSISTOR_SETTLE_S:g} 10p",
+                  "linearize v(mix)",
+                  f"wrdata record_iip3_transistor_{power:+g}dbm.txt v(mix)",
+                  "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_levels(work, powers):
+    """(pin, upper tone, worse product) in dBm and dB of the mix amplitude for each power."""
+    low, high = TRANSISTOR_TONES_HZ
+    rows = []
+    for power in powers:
+        path = work / f"record_iip3_transistor_{power:+g}dbm.txt"
+        try:
+            time_s, vectors = rf.read_wrdata(path, required=("v(mix)",))
+            tone, lower, upper = np.abs(intermod.tone_phasors(
+                time_s, vectors["v(mix)"], (high, 2 * low - high, 2 * high - low), TRANSISTOR_WINDOW_S, str(path)))
+        except rf.MeasurementError as error:
+            raise RecordError(str(error)) from None
+        rows.append((power, 20 * math.log10(tone), 20 * math.log10(max(lower, upper))))
+    return rows
+
+
+def transistor_iip3_record(run, corner, out, powers=TRANSISTOR_POWERS_DBM):
+    folder = corner_folder(run, corner)
+    header, netlist = header_of(folder), folder / "cells.spice"
+    if not netlist.is_file():
+        raise RecordError(f"{netlist}: no netlist of the cells in the run")
+    work = out / f"transistor_{corner}"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        freq, load = rf.read_wrdata(folder / "model_load.txt", required=("v(mixer_in)",))
+    except rf.MeasurementError as error:
+        raise RecordError(str(error)) from None
+    (work / "record_iip3_transistor.inc").write_text(transistor_tone_runs(powers, bench.at(freq, load["v(mixer_in)"], bench.CENTRE)))
+    run_deck(work, "record_iip3_transistor", header, folder / CARD, netlist=netlist)
+    rows = transistor_levels(work, powers)
+    path = out / f"iip3_transistor_{corner}.csv"
+    write_csv(path, TRANSISTOR_COLUMNS, rows, ("g", ".4f", ".4f"))
+    try:
+        iip3, fundamental_slope, im3_slope = intermod.intercept(*np.array(rows).T)
+    except rf.MeasurementError as error:
+        raise RecordError(f"{path}: {error}") from None
+    misses = intermod.slope_misses(fundamental_slope, im3_slope)
+    line = (f"{corner}: transistors' IIP3 {iip3:.2f} dBm a tone from {min(powers):g} to {max(powers):g} dBm, "
+            f"tones {TRANSISTOR_TONES_HZ[0] / 1e9:g} and {TRANSISTOR_TONES_HZ[1] / 1e9:g} GHz, "
+            f"slopes {fundamental_slope:.3f} and {im3_slope:.3f}")
+    if misses:
+        line += "; FAILED: " + "; ".join(misses)
+    return line, not misses
+
+
 # COMMAND LINE
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Records on the fitted model, read from a sign-off run.")
-    parser.add_argument("record", choices=("trim", "iip3"))
+    parser.add_argument("record", choices=("trim", "iip3", "iip3-transistor"))
     parser.add_argument("--run", default="build/signoff/lna", help="sign-off run folder (RUN/spec/model/CORNER)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--out", default="build/records")
@@ -313,6 +418,8 @@ def main(argv=None):
         try:
             if arguments.record == "trim":
                 return trim_record(arguments.run, corner, out), True
+            if arguments.record == "iip3-transistor":
+                return transistor_iip3_record(arguments.run, corner, out)
             return iip3_record(arguments.run, corner, out)
         except RecordError as error:
             return f"{corner}: FAILED: {error}", False
