@@ -43,18 +43,6 @@ XN10 x vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0 nf=1 ad=0.15 as=0.15 pd=
 * VCAS DECOUPLING
 XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF here, 2 pF more at M2's gate
 
-* VDD DECOUPLING
-* 10 pF from vdd to vss, damped by 8 ohm: undamped, it rings with the vdd and vss bond wires near
-* 1.6 GHz and takes mu under 1. It returns on vss so that the damping resistor's noise stays off the
-* match's ground; the undamped 10 pF on vss_rf sits in lna_cascode.
-XRdd vdd dd_mid sky130_fd_pr__res_generic_po w=20 l=3.3
-XCdd1 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd2 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd3 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd4 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd5 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd6 dd_mid vss sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-
 * WIRE LOAD
 * Estimates until the block is drawn.
 C1 ibias vss 5f
@@ -64,5 +52,4 @@ C4 vcas vss 5f
 C5 x vss 2f
 C6 vbn_cmp vss 5f
 C7 cmp_ref vss 2f
-C8 dd_mid vss 20f
 .ends bias

@@ -33,15 +33,13 @@ XRB vb1 g1 vss_rf sky130_fd_pr__res_high_po w=0.35 l=21
 * 2 pF holds vcas still at 2.45 GHz (65 ohm against 1/gm2 of 15 ohm)
 XCcas1 vcas vss_rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCcas2 vcas vss_rf sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 10 pF from vdd holds vss_rf, the match's ground, to the supply, so that the resonators' and M1's bulk
-* currents do not all return through the vss_rf bond wire; without it S11 rises to -4 dB at ss_hot.
-* It is not damped here: the damped 10 pF returns on vss in the bias block, because the noise of a
-* damping resistor on vss_rf added about 0.3 dB of NF at ss_hot.
-* six 28.95 um units, because the kit's plate is 30 um at most
-XCdd1 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd2 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd3 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd4 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd5 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
-XCdd6 vdd vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+* 10 pF on vdd, damped by 8 ohm: undamped, it rings with the vdd and vss_rf bond wires at 1.6 GHz and takes mu under 1
+* six 28.95 um units in place of four 35.5 um plates, because the kit's plate is 30 um at most (-0.04 %)
+XRdd vdd dd_mid sky130_fd_pr__res_generic_po w=20 l=3.3
+XCdd1 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd2 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd3 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd4 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd5 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
+XCdd6 dd_mid vss_rf sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
 .ends lna_cascode

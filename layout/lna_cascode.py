@@ -18,7 +18,8 @@ NODES = {
     "xrl": ("vdd", "out1"),
     "xrb": ("vb1", "g1", "vss_rf"),
     "xccas": ("vcas", "vss_rf"),
-    "xcdd": ("vdd", "vss_rf"),
+    "xrdd": ("vdd", "dd_mid"),
+    "xcdd": ("dd_mid", "vss_rf"),
 }
 
 # FINGER ARRAY
@@ -51,8 +52,7 @@ SHEET_GAP = 0.6                  # XRdd head to the MIM bottom-plate sheet
 SHEET_EDGE = 1.5                 # sheet edge to the first capm
 UNIT_GAP = 1.6                   # capm to capm on the shared sheet
 BRIDGE = 1.0
-ROUTE = 3.0                      # met4 width of the vcas and vdd routes
-VDD_PAD = (5.0, 20.0)            # met1 pad beside R_L's vdd end that carries the via stack to the Cdd plates
+ROUTE = 3.0                      # met4 width of the vcas and dd_mid routes
 
 
 def netlist():
@@ -247,17 +247,20 @@ def draw(lib):
     if rl_y < RAIL + 0.5:
         raise ValueError("R_L runs into the vss_rf rail")
 
-    # VDD PAD BESIDE R_L'S VDD END
-    pad = rect(cell, "met1", Box(load.poly.x1 + RES_GAP, rl_y, load.poly.x1 + RES_GAP + VDD_PAD[0], rl_y + VDD_PAD[1]))
-    rect(cell, "met1", Box(vdd_end.x1 - 0.5, vdd_end.y0, pad.x0 + 0.5, vdd_end.y0 + 1.2))
+    # XRDD BESIDE R_L'S VDD END, ITS LENGTH ALONG X
+    (rdd,) = groups["xrdd"]
+    damping = poly_resistor(cell, "res_generic_po", load.poly.x1 + RES_GAP, rl_y, rdd.params["w"], rdd.params["l"],
+                            horizontal=True)
+    vdd_head, dd_head = damping.ends
+    rect(cell, "met1", Box(vdd_end.x1 - 0.5, vdd_end.y0, vdd_head.x0 + 0.5, vdd_end.y0 + 1.2))
     label(cell, "met1", "vdd", Box(vdd_end.x0 + 0.5, vdd_end.y0 + 0.2, vdd_end.x0 + 2.5, vdd_end.y1 - 0.2))
-    dd_stack = via_stack(cell, Box(pad.x0 + 0.5, pad.y0 + 1.0, pad.x1, pad.y1 - 1.0), "met1", "met4")
+    dd_stack = via_stack(cell, Box(dd_head.x0 + 0.1, dd_head.y0 + 1.0, dd_head.x1, dd_head.y1 - 1.0), "met1", "met4")
 
     # MIM SHEET: EVERY BOTTOM PLATE IS VSS_RF
-    sheet_x0 = pad.x1 + SHEET_GAP
+    sheet_x0 = damping.poly.x1 + SHEET_GAP
     c0 = sheet_x0 + SHEET_EDGE
     if c0 - dd_stack.x1 < MIM_M3_SPACE:
-        raise ValueError("the vdd stack is too near a capm")
+        raise ValueError("the dd_mid stack is too near a capm")
     dd_units = [(i.params["w"], i.params["l"]) for i in groups["xcdd"]]
     cas_units = [(i.params["w"], i.params["l"]) for i in groups["xccas"]]
     if len(dd_units) != 6 or len(cas_units) != 2:
@@ -295,11 +298,11 @@ def draw(lib):
     for below, upper in zip(dd_low, dd_high):
         bridge(below, upper)
 
-    # VDD AND VCAS ROUTES ON MET4
+    # DD_MID AND VCAS ROUTES ON MET4
     route_y = (dd_stack.y0 + dd_stack.y1) / 2
     entry = [p.capm for p in (dd_low[0], dd_high[0]) if p.capm.y0 + 1 + ROUTE / 2 < route_y < p.capm.y1 - 1 - ROUTE / 2]
     if not entry:
-        raise ValueError("the vdd route misses Cdd")
+        raise ValueError("the dd_mid route misses Cdd")
     first = entry[0]
     rect(cell, "met4", Box(dd_stack.x0, route_y - ROUTE / 2, first.x0 + BRIDGE, route_y + ROUTE / 2))
     vcas_stack = via_stack(cell, Box(vcas_spine.x0, vcas_spine.y0 + 1.5, vcas_spine.x1, vcas_spine.y0 + 1.5 + ROUTE),

@@ -33,9 +33,18 @@ PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 def board_values(text):
-    """Pad capacitances and the vss_rf bond wire read from the board fixture."""
+    """Pad capacitances and the vss_rf bond wire read from the board fixture.
+
+    A value may name a .param of the fixture in braces, as the bond wires do ({bond_h}).
+    """
+    params = {name.lower(): value for name, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text)}
     found = {}
     for name, value in BOARD.findall(text):
+        braced = re.fullmatch(r"\{(\w+)\}", value)
+        if braced:
+            if braced.group(1).lower() not in params:
+                raise FitError(f"board fixture: {name} names {value}, which no .param gives")
+            value = params[braced.group(1).lower()]
         number = re.fullmatch(r"([-+0-9.eE]+)([fpnu]?)", value.lower())
         if not number:
             raise FitError(f"board fixture: cannot read {name} = {value}")

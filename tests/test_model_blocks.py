@@ -274,6 +274,9 @@ def test_board_values_read_and_missing():
     assert found["lbond_vdd"] == pytest.approx(0.5e-9)
     with pytest.raises(fit.FitError, match="lbond_vss_rf"):
         blocks.board_values(text.replace("Lbond_vss_rf", "* Lbond_vss_rf"))
+    with pytest.raises(fit.FitError, match="which no .param gives"):
+        blocks.board_values(text.replace(".param bond_h", "* .param bond_h"))
+    assert blocks.board_values(text.replace("bond_h=0.5n", "bond_h=0.8n"))["lbond_vdd"] == pytest.approx(0.8e-9)
 
 
 def test_block_sweep_round_trip_and_garbled(tmp_path):

@@ -1,6 +1,6 @@
 # vdd decoupling returned on vss
 
-The first stage's 10 pF vdd decoupling, damped by 8 ohm, returned on vss_rf. At ss_hot about 0.3 dB of NF came from the damping resistor, whose noise current flowed through the vss_rf bond wire that the match also returns through. The plan moved the decoupling's return to vss. Done alone, that cost the match far more than the noise it saved, so the decoupling is now split in two.
+The first stage's 10 pF vdd decoupling, damped by 8 ohm, returned on vss_rf. At ss_hot about 0.3 dB of NF came from the damping resistor, whose noise current flowed through the vss_rf bond wire that the match also returns through. The plan moved the decoupling's return to vss. Done alone, that cost the match far more than the noise it saved. Split in two, it met every row but made the gain depend on the vss bond wire, so the decoupling stays on vss_rf.
 
 ## What we saw
 
@@ -25,9 +25,9 @@ With Cdd on vss_rf, vss_rf reaches the stiff supply network through Cdd and the 
 3. Damped Cdd on vss with the match sized for 0.8 nH and 1.1 nH of vss_rf inductance in place of 0.5 nH: -4.5 dB at ss_hot and -6.3 dB at tt, extracted.
 4. Damped Cdd on vss and a second, undamped 10 pF from vdd to vss_rf. This keeps vss_rf's path to the supply without a resistor in it, and the damping still acts on the supply's resonance through vdd. 2 pF undamped took mu to 0.05 and 5 pF to 0.52 at ff_cold, and 10 pF held it.
 
-## Fix
+## Attempt 4 and why it was not kept
 
-lna_cascode keeps its six 28.95 um plates, now undamped from vdd to vss_rf, and the 8 ohm resistor is gone from the cell. The damped 10 pF (six plates and 8 ohm of res_generic_po) returns on vss in the bias block, which stays schematic until it is drawn. The cascode cell passes `signoff run signoff/lna_cascode.toml`. On the extracted core:
+lna_cascode kept its six 28.95 um plates, undamped from vdd to vss_rf, with the 8 ohm resistor taken out of the cell, and the damped 10 pF (six plates and 8 ohm of res_generic_po) returned on vss in the bias block. The cascode cell passed `signoff run signoff/lna_cascode.toml`. On the extracted core:
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -35,6 +35,13 @@ lna_cascode keeps its six 28.95 um plates, now undamped from vdd to vss_rf, and 
 | gain (dB) | 18.3 | 18.4 | 19.1 | 18.6 |
 | gain at the band edges (dB) | 15.3 | 15.6 | 15.6 | 15.1 |
 | mu | 1.25 | 1.16 | 1.20 | 1.36 |
-| NF (dB), was 3.10, 4.01, 2.78, 2.43 | 2.87 | 3.70 | 2.54 | 2.26 |
+| NF (dB), against 3.10, 4.01, 2.78, 2.43 | 2.87 | 3.70 | 2.54 | 2.26 |
 
-The cost is margin in S11 (ff_cold from -17.1 to -12.4 dB) and in mu (ss_hot from 1.29 to 1.16, its minimum at 10 GHz, with no dip near the band), and the typical gain rises above the 18 dB target to 18.3 dB.
+Every row held, and with all three bond wires swept together the RF rows held up to 0.9 nH, against 0.6 nH before. Two things stopped us:
+
+- Stage 2's return current bounces vss, and the damped decoupling now carried that bounce onto vdd, which reaches out1 through R_L and vss_rf through the undamped plates. With the vss bond wire alone cut to 0.01 nH the tt gain fell from 18.3 to 16.0 dB; the same cut moves today's macro from 17.8 to 17.2 dB. A damping resistor of 20 or 40 ohm in place of 8 ohm left 1.7 and 1.4 dB of that dependence and lowered mu. A gain that moves 2.3 dB with one bond wire's inductance is a board-level risk we do not want for 0.3 dB of NF.
+- The block-built model does not carry stage 2's current into a vss node of its own, so it could not follow: `model_agreement` read 1.05 dB at tt (0.80 at ss_hot), and 1.22 dB once the damped branch and the vss bond wire were added to the model.
+
+## Where it stands
+
+The damped decoupling returns on vss_rf as before. NF at ss_hot stays at 4.01 dB, which meets the 5.0 dB row and the 4.5 dB margin but not the 4.0 dB stretch row at that corner. Moving the return needs either a second vss_rf bond wire or a stage 2 whose return current does not bounce the ground that the supply decoupling uses, and the model must then carry that ground. The item stays open in the pending list.
