@@ -79,15 +79,15 @@ Every bench runs with the board coils, bond wires and pad capacitance above, and
 
 ### Bond wires
 
-Every RF row depends on the bond wires on vdd, vss and vss_rf, because the match returns through vss_rf and stage 2 through vss. We swept all three together from 0.5 to 1.0 nH with `make bond-sweep RECORD_JOBS=2` (the ac and noise benches at every corner on the extracted core, at 09815ef). The S11, gain, band-edge gain, mu and NF rows all hold up to 1.0 nH at tt and ss_hot and up to 0.9 nH at ss_cold and ff_cold. S11 is the first row to go: at 1.0 nH it reads -7.96 dB at ss_cold and -7.26 dB at ff_cold. The P1dB row is not part of the sweep.
+Every RF row depends on the bond wires on vdd, vss and vss_rf, because the match returns through vss_rf and stage 2 through vss. We swept all three together from 0.5 to 1.0 nH with `make bond-sweep RECORD_JOBS=2` (the ac and noise benches at every corner on the extracted core, with the circuits of b4ec369). The S11, gain, band-edge gain, mu and NF rows hold up to 0.8 nH at tt, 0.9 nH at ss_hot, 0.6 nH at ss_cold and 0.7 nH at ff_cold, so up to 0.6 nH at every corner. S11 is the first row to go: at 0.7 nH it reads -7.9 dB at ss_cold. The P1dB row is not part of the sweep.
 
 | bond wires (nH) | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 |
 |---|---|---|---|---|---|---|
-| worst S11 of four corners (dB) | -12.4 | -11.1 | -10.0 | -9.0 | -8.1 | -7.3 |
-| least gain at 2.45 GHz (dB) | 18.3 | 18.4 | 18.6 | 18.7 | 18.8 | 18.9 |
-| least gain at the band edges (dB) | 15.1 | 14.8 | 14.5 | 14.1 | 13.7 | 13.3 |
-| least mu | 1.17 | 1.18 | 1.19 | 1.19 | 1.20 | 1.21 |
-| worst NF (dB) | 3.70 | 3.65 | 3.61 | 3.58 | 3.55 | 3.52 |
+| worst S11 of four corners (dB) | -15.4 | -9.7 | -7.9 | -7.2 | -6.7 | -6.3 |
+| least gain at 2.45 GHz (dB) | 17.4 | 17.8 | 18.9 | 20.1 | 19.1 | 18.4 |
+| least gain at the band edges (dB) | 15.9 | 15.2 | 13.4 | 12.8 | 12.5 | 12.2 |
+| least mu | 1.30 | 1.30 | 1.17 | 1.09 | 1.06 | 1.07 |
+| worst NF (dB) | 4.01 | 4.04 | 4.10 | 4.10 | 4.05 | 4.01 |
 
 ## Electrical characteristics
 
