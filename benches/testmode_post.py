@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import rf
+from rf.meter import Procedure, change_sigma, gain_sigma_db, read_spectrum
 
 FREQUENCY = 2.45e9
 STEP_S = 30e-9                                   # CW source switched on
@@ -14,6 +15,12 @@ SETTLED_TAUS = 5                                 # the first on window opens thi
 METER_RESOLUTION_V = 1e-4                        # the tester's DC meter, reading det - det_ref
 SMOOTHING_S = 10e-9                              # many RF periods, short beside the detector's time constant
 CALIBRATION = Path("benches/testmode_calibration.txt")
+
+# TESTER'S PROCEDURE
+# One meter, four readings a pair (det off, det_in off, det on, det_in on), each
+# 1 ms after 0.5 ms of channel and source switching; 130 pairs take 0.78 s.
+PROCEDURE = Procedure(aperture_s=1e-3, switching_s=0.5e-3, pairs=130)
+NOISE_SIGMAS = 3
 
 
 def reading(time, volts, window):
@@ -113,7 +120,27 @@ def main():
     table = load_calibration()
     read = ratio_db(*metered_changes[0])
     print(f"gain_error_ideal_db = {abs(estimate_db(exact[0], table) - gain_db):.3f}")
-    print(f"gain_error_db = {abs(estimate_db(read, table) - gain_db):.3f}")
+    error_db = abs(estimate_db(read, table) - gain_db)
+    print(f"gain_error_db = {error_db:.3f}")
+
+    # NOISE OF A READ UNDER THE PROCEDURE
+    sigmas = {}
+    for name in ("det", "det_in"):
+        try:
+            frequency, psd = read_spectrum(folder / f"noise_{name}.txt")
+            sigmas[name] = change_sigma(frequency, psd, PROCEDURE)
+        except rf.MeasurementError as error:
+            raise SystemExit(f"noise of {name}: {error}") from None
+    det_change, det_in_change = metered_changes[0]
+    print(f"det_sigma_uv = {1e6 * sigmas['det']:.1f}")
+    print(f"det_in_sigma_uv = {1e6 * sigmas['det_in']:.1f}")
+    print(f"sigma_share = {max(sigmas['det'] / det_change, sigmas['det_in'] / det_in_change):.4f}")
+    try:
+        read_sigma = gain_sigma_db(det_change, sigmas["det"], det_in_change, sigmas["det_in"])
+    except rf.MeasurementError as error:
+        raise SystemExit(str(error)) from None
+    print(f"read_sigma_db = {read_sigma:.3f}")
+    print(f"read_error_db = {error_db + NOISE_SIGMAS * read_sigma:.3f}")
 
 
 if __name__ == "__main__":

@@ -14,8 +14,9 @@ XRbias_bot vfb vss vss sky130_fd_pr__res_high_po w=1.41 l=27
 XCfb vfb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * SINK BIAS FROM THE TRIMMED REPLICA
-XMsink_on va test_en vsink vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMsink_off vsink test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* The sinks stay biased in both modes. Their gates hold a changing channel charge
+* as the followers wake, and the resistor keeps that charge off va.
+XRsink va vsink vss sky130_fd_pr__res_high_po w=0.35 l=213 ; 200 kohm into 2.6 pF of sink gates, 0.5 us
 XCsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PAD FOLLOWER
@@ -29,29 +30,35 @@ XChold_in in_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * MIX FOLLOWER
 * MIM-only divider of about 0.09 brings the mix swing near the pad follower's at 17.5 dB of gain
 XCtop mix g_mix sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
-XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7
+XCbot g_mix vss sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
 XRmix vfb g_mix vss sky130_fd_pr__res_high_po w=0.35 l=6.4 ; 6 kohm: Cbot shunts the RF anyway, and a low source keeps the slow drift of the mix DC off the gate
-XMf_mix vdd g_mix mix_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMs_mix mix_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XMf_mix vdd g_mix mix_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; four pad followers at four times the current: same Vgs, a quarter of the flicker; Cbot takes up the gate
+XMs_mix mix_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=16.8 nf=4 ad=2.44 as=3.05 pd=19.2 ps=24.0 ; four sinks, 10 uA
 XChold_mix mix_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * IDLE FOLLOWER
 * Its output drives only the reference path's amplifier and the buffer, not a pin.
 XCidle g_idle vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XRidle vfb g_idle vss sky130_fd_pr__res_high_po w=0.35 l=64
-XMf_ref vdd g_idle ref_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMs_ref ref_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=4.2 nf=1 ad=1.22 as=1.22 pd=9.0 ps=9.0
+XMf_ref vdd g_idle ref_f vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; as the mix follower
+XMs_ref ref_f vsink vss vss sky130_fd_pr__nfet_01v8 L=8 W=16.8 nf=4 ad=2.44 as=3.05 pd=19.2 ps=24.0 ; four sinks, 10 uA
 XChold_ref ref_f vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * AMPLIFIER BIAS
 * From vbn, not from the replica: with the CW source on, M1's gate rectifies and
 * moves va by a few millivolts, which would move the amplifiers' offsets.
-XMab_on vbn test_en vbn_det vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMab_gnd vbn_det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMab_n1 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; three vbn units, 15 uA
-XMab_n2 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMab_n3 pb vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMab_p pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The branch is always on, so no switched gate lands on vbn. Its gates sit
+* behind an RC of their own: vdd's RF reaches pdiode, and through the mirror's
+* Cgd on vbn it came back to M1's gate and moved S11 by 0.7 dB.
+XRab_gate vbn vbn_det vss sky130_fd_pr__res_high_po w=0.35 l=107 ; 100 kohm
+XCab_gate vbn_det vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+XMab_n1 pdiode vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; three vbn units, 15 uA
+XMab_n2 pdiode vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMab_n3 pdiode vbn_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMab_p pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCab pdiode vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF
+* Test mode switches only pb, and behind a resistor, so its charge reaches the diode slowly.
+XRab pdiode pb vss sky130_fd_pr__res_high_po w=0.35 l=107 ; 100 kohm into the amplifiers' 1.2 pF of gate
 XMab_off pb test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AMPLIFIER, MIX PATH
@@ -59,8 +66,8 @@ XMab_off pb test_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 XAmix_tail tail_mix pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
 XAmix_inn d1_mix fb_mix tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAmix_inp o1_mix mix_f tail_mix vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
-XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAmix_ld1 d1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L 4: half the gm and twice the area of L 2, a quarter of the flicker at the input
+XAmix_ld2 o1_mix d1_mix vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XAmix_cs det o1_mix vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
 XAmix_src det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
 XAmix_cc o1_mix det sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
@@ -111,8 +118,8 @@ XAmix_r2_40 rmix39 det vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAin_tail tail_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
 XAin_inn d1_in fb_in tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAin_inp o1_in in_f tail_in vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
-XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAin_ld1 d1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L 4: half the gm and twice the area of L 2, a quarter of the flicker at the input
+XAin_ld2 o1_in d1_in vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XAin_cs det_in o1_in vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
 XAin_src det_in pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
 XAin_cc o1_in det_in sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
@@ -165,8 +172,8 @@ XAin_r2_40 rin39 det_in vss sky130_fd_pr__res_high_po w=0.35 l=18
 XAr_tail tail_r pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 56 uA at tt, four reference units, for the input pair's gm
 XAr_inn d1_r fb_r tail_r vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; 32 um2, so 3 sigma of offset is under 3 mV
 XAr_inp o1_r ref_f tail_r vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; matched to the inverting input
-XAr_ld1 d1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XAr_ld2 o1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XAr_ld1 d1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; L 4: half the gm and twice the area of L 2, a quarter of the flicker at the input
+XAr_ld2 o1_r d1_r vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XAr_cs det_ref o1_r vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9 ; short, so that little gate capacitance on the first stage lets the Miller capacitor split the poles
 XAr_src det_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 250 uA at tt, so the pin's 10 pF sits above the loop's crossover
 XAr_cc o1_r det_ref sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 0.1 pF Miller
@@ -216,13 +223,13 @@ XAr_r2_40 rr39 det_ref vss sky130_fd_pr__res_high_po w=0.35 l=18
 * A unity-gain copy of the idle follower takes the three gain networks' current,
 * which on the follower itself would move its output with the readings.
 XAref_tail tail_ref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 uA at tt (the 16 uA reference in its own W and L)
-XAref_inn d1_ref ref_buf tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XAref_inp o1_ref ref_f tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
-XAref_ld1 d1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAref_ld2 o1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAref_inn d1_ref ref_buf tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8 ; 128 um2: the gain of 40 multiplies this pair's offset onto every pin
+XAref_inp o1_ref ref_f tail_ref vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.3 ps=45.8
+XAref_ld1 d1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; at a third of the pair's gm its offset counts little, and a small gate keeps the mirror pole high
+XAref_ld2 o1_ref d1_ref vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAref_cs ref_buf o1_ref vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=2.9 pd=18.3 ps=22.9
 XAref_src ref_buf pb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XAref_cc o1_ref ref_buf sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XAref_cc o1_ref ref_buf sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, for the larger pair's gm
 
 * OUTPUTS HELD AT VSS IN NORMAL MODE
 XMoff_det det test_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
@@ -242,6 +249,7 @@ Cw_det_ref det_ref vss 10f
 Cw_vfb vfb vss 3f
 Cw_vsink vsink vss 3f
 Cw_pb pb vss 5f
+Cw_pdiode pdiode vss 3f
 Cw_vbn_det vbn_det vss 3f
 Cw_ref_buf ref_buf vss 10f
 Cw_en test_en_b vss 2f

@@ -98,3 +98,10 @@ def test_missing_or_garbled_calibration_fails(tmp_path):
     garbled.write_text("1.0 2.0 3.0\n")
     with pytest.raises(SystemExit):
         testmode.load_calibration(garbled)
+
+
+def test_procedure_fits_one_second_with_four_readings_a_pair():
+    procedure = testmode.PROCEDURE
+    assert procedure.total_s <= 1.0
+    assert procedure.pair_s == pytest.approx(4 * (procedure.aperture_s + procedure.switching_s))
+    assert testmode.NOISE_SIGMAS == 3
