@@ -232,15 +232,31 @@ An RF signal may be present during the search; the whole-macro bench trims with 
 
 ## Test mode
 
-In test mode the tester measures the pad-to-mixer gain with a CW source at 2.45 GHz and a DC meter of 0.1 mV resolution.
+In test mode the tester measures the pad-to-mixer gain with a CW source at 2.45 GHz and one DC meter of 0.1 mV resolution. The detector's own flicker noise is not small against the changes it reads, so the tester averages many short off/on pairs.
 
-1. Set test_en high. det, det_in and det_ref come out of vss.
-2. With the source off, read det - det_ref and det_in - det_ref.
-3. Apply -30 dBm and read both differences again.
-4. Take the changes dV_det and dV_in (source on minus source off), which removes the followers' offsets.
-5. The gain is 10 log10(dV_det / dV_in) + 16.76 dB.
+1. Set test_en high and wait at least 20 us, while the followers' sinks settle.
+2. With the source off, read det - det_ref, then det_in - det_ref.
+3. Apply -30 dBm and read det - det_ref, then det_in - det_ref.
+4. Switch the source off and repeat from step 2, 130 pairs in all.
+5. For each channel take the on reading less the off reading of the same pair, and average over the pairs: dV_det and dV_in. This removes the followers' offsets.
+6. The gain is 10 log10(dV_det / dV_in) + 17.22 dB.
 
-Each reading must wait at least five time constants of the detector after the source is switched (at most 58 ns at the corners and 63 ns at the crossings, so 0.35 us is enough). At -30 dBm each change is 4.1 mV or more at the corners, so the meter's rounding moves the gain by at most about 0.2 dB. The offset of 16.76 dB is the calibration (`benches/testmode_calibration.txt`), taken once from the testmode bench at tt on the extracted core; CI makes it again from its own tt run and fails on any difference. The detector draws about 1.2 mA from vdd while test_en is high.
+| procedure | value |
+|---|---|
+| meter | one DC meter, 0.1 mV resolution, its input switched between det - det_ref and det_in - det_ref |
+| aperture of each reading | 1 ms |
+| switching time before each reading (meter input, CW source) | 0.5 ms |
+| readings a pair | 4: det off, det_in off, det on, det_in on |
+| pairs | 130 |
+| total | 0.78 s |
+| wait after test_en rises | 20 us |
+| CW source | 2.45 GHz, -30 dBm available at the pad, on or off within the switching time |
+
+The detector settles within 0.35 us of a source step (five time constants of at most 58 ns at the corners), well inside the switching time. At -30 dBm each change is 4.9 mV or more at tt, so the meter's rounding moves the gain by at most about 0.2 dB. The offset of 17.22 dB is the calibration (`benches/testmode_calibration.txt`), taken once from the testmode bench at tt on the extracted core; CI makes it again from its own tt run and fails on any difference.
+
+The testmode bench also runs `.noise` on det - det_ref and det_in - det_ref with the source off and weighs each spectrum with this procedure (`rf/meter.py`). At tt the sigma of the averaged changes is 117 and 151 uV, 3.1 % of the smaller change at most, and the sigma of the read gain is 0.16 dB. The row `test_read` holds the gain error plus 3 sigma of that noise within 2 dB at every corner and over mismatch. A shorter procedure reads with more noise: one pair of 20 ms readings every 80 ms, 12 pairs in all, gives 282 and 362 uV.
+
+Raising test_en moves the core current by less than 0.1 LSB and leaves cmp alone (`testmode_step`), so the detector can be enabled after trim. The detector and its bias draw about 1.2 mA from vdd while test_en is high, and 15 uA of that stays on with test_en low (the amplifiers' bias branch).
 
 ## Behavioural model
 
@@ -361,7 +377,7 @@ The match, cascode, stage 2, trim DAC and replica are drawn with gdstk in the sk
 - At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row, but the rows over mismatch were run at tt only, where the code spreads by 0.70 LSB (sigma). The trim's range against the first stage's headroom is the first point to take up in a next revision.
 - The input match depends on the load at mix, because the bond wires couple the output back to the input (S12 about -31 dB at 2.45 GHz at tt). With mix at 50 ohm the worst S11 in the band is -8.3 dB at ss_cold (see [Touchstone files](#touchstone-files)).
 - The NF row applies at 2.45 GHz. At ss_hot the NF reaches 5.1 dB at 2.7 GHz, the top of the band (model bench's noise run of the extracted core).
-- Noise in the test mode and during the search is not simulated (ngspice has no periodic noise analysis).
+- The detector's noise is simulated with the CW source off. With it on, and during the search, noise is not simulated (ngspice has no periodic noise analysis).
 
 ## Where the figures come from
 
