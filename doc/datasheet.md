@@ -252,11 +252,21 @@ In test mode the tester measures the pad-to-mixer gain with a CW source at 2.45 
 | wait after test_en rises | 20 us |
 | CW source | 2.45 GHz, -30 dBm available at the pad, on or off within the switching time |
 
-The detector settles within 0.35 us of a source step (five time constants of at most 58 ns at the corners), well inside the switching time. At -30 dBm each change is 4.9 mV or more at tt, so the meter's rounding moves the gain by at most about 0.2 dB. The offset of 17.22 dB is the calibration (`benches/testmode_calibration.txt`), taken once from the testmode bench at tt on the extracted core; CI makes it again from its own tt run and fails on any difference.
+The detector settles within 0.35 us of a source step (five time constants of at most 58 ns at the corners), well inside the switching time. At -30 dBm each change is 4.0 mV or more at the corners, so the meter's rounding moves the gain by at most about 0.2 dB. The offset of 17.22 dB is the calibration (`benches/testmode_calibration.txt`), taken once from the testmode bench at tt on the extracted core; CI makes it again from its own tt run and fails on any difference.
 
-The testmode bench also runs `.noise` on det - det_ref and det_in - det_ref with the source off and weighs each spectrum with this procedure (`rf/meter.py`). At tt the sigma of the averaged changes is 117 and 151 uV, 3.1 % of the smaller change at most, and the sigma of the read gain is 0.16 dB. The row `test_read` holds the gain error plus 3 sigma of that noise within 2 dB at every corner and over mismatch. A shorter procedure reads with more noise: one pair of 20 ms readings every 80 ms, 12 pairs in all, gives 282 and 362 uV.
+The testmode bench also runs `.noise` on det - det_ref and det_in - det_ref with the source off and weighs each spectrum with this procedure (`rf/meter.py`). The row `test_read` holds the gain error plus 3 sigma of that noise within 2 dB at every corner and over mismatch.
 
-Raising test_en moves the core current by less than 0.1 LSB and leaves cmp alone (`testmode_step`), so the detector can be enabled after trim. The detector and its bias draw about 1.2 mA from vdd while test_en is high, and 15 uA of that stays on with test_en low (the amplifiers' bias branch).
+| extracted core, `signoff sim signoff/lna.toml testmode --corner C` | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| changes at -30 dBm, det and det_in (mV) | 5.4, 4.9 | 5.5, 4.0 | 7.3, 4.9 | 4.8, 4.6 |
+| sigma of the averaged changes, det and det_in (uV) | 117, 151 | 116, 150 | 112, 145 | 117, 152 |
+| sigma of the read gain (dB) | 0.16 | 0.19 | 0.15 | 0.18 |
+| gain error (dB) | 0.02 | 0.67 | 0.42 | 0.07 |
+| gain error plus 3 sigma (dB) | 0.51 | 1.23 | 0.85 | 0.60 |
+
+Longer readings see more flicker. One pair of 20 ms readings every 80 ms, 12 pairs in all, gives 282 and 362 uV on the same spectra at tt.
+
+Raising test_en moves the core current by less than 0.1 LSB and leaves cmp alone (`testmode_step`), so the detector can be enabled after trim. The detector and its bias draw about 1.2 mA from vdd while test_en is high (10.15 mA for the macro at tt), and 15 uA of that, the amplifiers' bias branch, stays on with test_en low (8.94 mA).
 
 ## Behavioural model
 

@@ -18,4 +18,4 @@ Two switches closed onto bias nodes at the step. One put three mirror gates, hel
 
 ## Result
 
-`signoff sim signoff/lna.toml testmode_step --corner tt` (extracted core): no cmp edge after 400 ns, and the core current stays within 0.1 LSB except during the 1.4 ns of the test_en edge itself. After the step, det - det_ref is still 0.24 mV from its final value at 1.2 us after test_en, because the sinks' gates settle with about 0.5 us. The procedure therefore waits 20 us after test_en.
+`signoff sim signoff/lna.toml testmode_step --corner tt,ss_hot,ss_cold,ff_cold` (extracted core): no cmp edge after 400 ns at any corner, and the core current stays within 0.1 LSB except during the 1.3 to 1.5 ns of the test_en edge itself. One run takes about 35 s. After the step, det - det_ref is still 0.24 mV from its final value at 1.2 us after test_en, because the sinks' gates settle with about 0.5 us. The procedure therefore waits 20 us after test_en.
