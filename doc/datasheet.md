@@ -264,7 +264,7 @@ The testmode bench also runs `.noise` on det - det_ref and det_in - det_ref with
 | gain error (dB) | 0.02 | 0.67 | 0.42 | 0.07 |
 | gain error plus 3 sigma (dB) | 0.51 | 1.23 | 0.85 | 0.60 |
 
-Longer readings see more flicker. One pair of 20 ms readings every 80 ms, 12 pairs in all, gives 282 and 362 uV on the same spectra at tt.
+Over the 10 mismatch samples at tt (`--samples 10`) the gain error plus 3 sigma runs from 0.49 to 0.64 dB, and the gain error alone stays at 0.16 dB or less. Longer readings see more flicker. One pair of 20 ms readings every 80 ms, 12 pairs in all, gives 282 and 362 uV on the same spectra at tt.
 
 Raising test_en moves the core current by less than 0.1 LSB and leaves cmp alone (`testmode_step`), so the detector can be enabled after trim. The detector and its bias draw about 1.2 mA from vdd while test_en is high (10.15 mA for the macro at tt), and 15 uA of that, the amplifiers' bias branch, stays on with test_en low (8.94 mA).
 

@@ -43,6 +43,10 @@ Extracted core at tt, `signoff sim signoff/lna.toml testmode --corner tt`:
 | sigma of the read gain (dB) | | 0.163 |
 | gain error plus 3 sigma (dB) | | 0.51 |
 
+With the changes, at 100 Hz the followers give 43 % of the noise on det - det_ref and the loads 52 %. On det_in - det_ref the pad follower is now the largest part.
+
+Over the 10 mismatch samples at tt (`signoff sim signoff/lna.toml testmode --corner tt --samples 10`) the gain error plus 3 sigma runs from 0.49 to 0.64 dB.
+
 The first detector's column comes from the same `.noise` run on the committed deck of the time, outside CI. At the other corners (`--corner ss_hot,ss_cold,ff_cold`) the sigma of each change is 112 to 117 uV on det and 145 to 152 uV on det_in, and the gain error plus 3 sigma is 1.23 dB at ss_hot (0.67 dB of it systematic), 0.85 dB at ss_cold and 0.60 dB at ff_cold.
 
 The testmode run at tt took 461 s with another run beside it, against 404 s before the change, also with a run beside it. The transient has the same number of points (29600 against 29599), and the operating points and the two noise runs on SPARSE take about 8 s, so the difference is the machine's load.
