@@ -9,12 +9,13 @@
 * SUPPLY AND BIAS RAMP, NO OPERATING POINT
 Vsupply vdd_board 0 pwl(0 0 1u {vdd})
 Xboard rf_in res1 res2 src vdd vss vss_rf vdd_board board
-Xdut rf_in res1 res2 src mix vdd vss_rf vss ibias trim_clk rst_n trim_start test_en
+Xdut rf_in res1 res2 src mix vdd vss_rf vss ibias trim_clk rst_n trim_start en test_en
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_done det det_in det_ref lna_top
 Ibias vdd_board ibias pwl(0 0 1u 20u)
 Rbias vdd_board ibias 1meg
 Xmixer mix if_bias mixer
 Vif_bias if_bias 0 0.5
+Ven en 0 {vdd}
 Vtest_en test_en 0 0
 
 * TESTER: 10 MHZ CLOCK AFTER THE RAMP, RESET RELEASED AT 1.2 US, START AT 1.3 US, -30 DBM CW FROM 6.5 US

@@ -1,4 +1,4 @@
-.subckt lna_stage2 out1 mix vbp vdd vss vss_rf
+.subckt lna_stage2 out1 mix vbp vdd vss vss_rf sleep
 * COUPLING
 * 2 pF against the 5 kohm bias path and the M3 gate, under 0.1 dB of loss at 2.45 GHz
 * Two equal units, because the kit limits a MIM plate to 30 um; together the 1946 fF of one 31 um plate
@@ -12,10 +12,18 @@ XM3 d3 g3 s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=
 XRs3 s3 vss sky130_fd_pr__res_generic_po w=20 l=5.2
 * 200 units of the vbp reference (20 uA each) give 4 mA; lvt keeps vbp and M4 clear of the rail at -40 C and 1.62 V
 * Drawn as four rows of 25 fingers of 4 um, one instance a row; each row ends in a d3 column
-XM4a d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM4b d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM4c d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XM4d d3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4a d3 vbp s4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4b d3 vbp s4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4c d3 vbp s4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+XM4d d3 vbp s4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.08 pd=111.54 ps=111.54
+* HEADER
+* Off, M4 alone leaks about 10 uA at ff, 105 C; in series with this standard-Vt
+* header it leaks 0.6 uA. 480 um drops under 40 mV at 4 mA at every corner, and
+* the bias block's load units carry headers of 1/200 of it, so the mirror holds.
+* Three rows of 40 fingers of 4 um, drains on s4
+XHa s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XHb s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+XHc s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
 * Rf sets the M3 gate at its drain's DC and loads the output little
 XRf d3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=5
 

@@ -1,4 +1,4 @@
-.subckt sar_trim_cosim vdd vss trim_clk rst_n trim_start cmp code0 code1 code2 code3 code4 trim_done cmp_en
+.subckt sar_trim_cosim vdd vss trim_clk rst_n trim_start cmp en code0 code1 code2 code3 code4 trim_done cmp_en
 
 * INPUT BUFFERS
 * Every input passes a transistor inverter pair before its bridge, so the pin
@@ -22,15 +22,19 @@ xcmp_np cmp_n cmp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=
 xcmp_nn cmp_n cmp vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xcmp_bp cmp_b cmp_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xcmp_bn cmp_b cmp_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xen_in_np en_in_n en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xen_in_nn en_in_n en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xen_in_bp en_in_b en_in_n vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xen_in_bn en_in_b en_in_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * CONTROLLER
 * Thresholds sit at half of a 1.8 V supply. The d_cosim delay stands for the
 * clock-to-output time of a flop, and the bridge edges are kept short because
 * the output inverters below make the edges that the pins see.
-ain [%vd(clk_b vss) %vd(rst_n_b vss) %vd(start_b vss) %vd(cmp_b vss)] [clk_d rst_n_d start_d cmp_d] sar_trim_in
+ain [%vd(clk_b vss) %vd(rst_n_b vss) %vd(start_b vss) %vd(cmp_b vss) %vd(en_in_b vss)] [clk_d rst_n_d start_d cmp_d en_in_d] sar_trim_in
 .model sar_trim_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p
 
-artl [clk_d rst_n_d start_d cmp_d] [code4_d code3_d code2_d code1_d code0_d done_d en_d] sar_trim_rtl
+artl [clk_d rst_n_d start_d cmp_d en_in_d] [code4_d code3_d code2_d code1_d code0_d done_d en_d] sar_trim_rtl
 .model sar_trim_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_trim.vvp"] delay=300p
 
 aout [code4_d code3_d code2_d code1_d code0_d done_d en_d] [%vd(code4_a vss) %vd(code3_a vss) %vd(code2_a vss) %vd(code1_a vss) %vd(code0_a vss) %vd(done_a vss) %vd(en_a vss)] sar_trim_out
@@ -78,6 +82,7 @@ cw_clk trim_clk vss 5f
 cw_rst rst_n vss 5f
 cw_start trim_start vss 5f
 cw_cmp cmp vss 5f
+cw_en_in en vss 5f
 cw_code0 code0 vss 5f
 cw_code1 code1 vss 5f
 cw_code2 code2 vss 5f

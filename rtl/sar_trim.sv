@@ -6,6 +6,7 @@ module sar_trim (
   input  logic       rst_n,
   input  logic       trim_start,
   input  logic       cmp,
+  input  logic       en,
   output logic [4:0] trim_code,
   output logic       trim_done,
   output logic       cmp_en
@@ -13,6 +14,22 @@ module sar_trim (
 
   localparam logic [4:0] MID_CODE   = 5'b10000;
   localparam logic [2:0] LAST_CLOCK = 3'd7;  // eight clocks a step
+
+  // POWER-DOWN FLAG
+  // en low clears the pair at once, so even a pulse shorter than a clock ends
+  // a search on the next edge; en_sync rises two clocks after en does. The
+  // chip stops the clock while en is low, and the flag holds until it runs.
+  logic en_meta, en_sync;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
 
   // SYNCHRONISERS
   logic cmp_meta, cmp_sync;
@@ -31,11 +48,12 @@ module sar_trim (
       cmp_sync   <= cmp_meta;
       start_meta <= trim_start;
       start_sync <= start_meta;
-      start_last <= start_sync;
+      start_last <= en_sync ? start_sync : 1'b1;
     end
   end
 
-  assign start_rise = start_sync & ~start_last;
+  // A start counts only once trim_start has been seen low with en high.
+  assign start_rise = en_sync & start_sync & ~start_last;
 
   // SEARCH
   // The code changes on the first edge of a step and is judged on the edge
@@ -49,12 +67,17 @@ module sar_trim (
   logic [4:0] test_bit;  // one-hot, bit under test
   logic [2:0] hold_count;
 
-  assign cmp_en = busy;
+  assign cmp_en = busy & en_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_code  <= MID_CODE;
       trim_done  <= 1'b0;
+      busy       <= 1'b0;
+      waking     <= 1'b0;
+      test_bit   <= 5'b00000;
+      hold_count <= 3'd0;
+    end else if (!en_sync) begin
       busy       <= 1'b0;
       waking     <= 1'b0;
       test_bit   <= 5'b00000;

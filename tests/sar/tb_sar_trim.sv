@@ -12,6 +12,7 @@ module tb_sar_trim;
   logic       rst_n      = 1'b1;
   logic       trim_start = 1'b0;
   logic       cmp        = 1'b0;
+  logic       en         = 1'b1;
   logic [4:0] trim_code;
   logic       trim_done;
   logic       cmp_en;
@@ -19,13 +20,14 @@ module tb_sar_trim;
   realtime period    = 100.0;          // 10 MHz
   realtime cmp_delay = 250.0;
   int      target    = 0;
+  bit      clock_run = 1'b1;           // the chip stops trim_clk while en is low
 
   int failures        = 0;
   int unknown_outputs = 0;
 
   sar_trim dut (.*);
 
-  always #(period / 2) clk = ~clk;
+  always #(period / 2) clk = clock_run ? ~clk : 1'b0;
 
   // COMPARATOR MODEL
   // cmp is 1 while the code is at or below the target, so a correct search
@@ -138,6 +140,19 @@ module tb_sar_trim;
     repeat (4) @(posedge clk);
   endtask
 
+  // Outputs must stay exactly as given for a number of falling clock edges,
+  // with the comparator disabled.
+  task automatic check_held(logic [4:0] code, logic done, int clocks, string label);
+    repeat (clocks) begin
+      @(negedge clk);
+      if (trim_code !== code || trim_done !== done || cmp_en !== 1'b0) begin
+        fail($sformatf("%s: code %b, done %b, cmp_en %b, expected code %b, done %b, cmp_en 0",
+                       label, trim_code, trim_done, cmp_en, code, done));
+        return;
+      end
+    end
+  endtask
+
   task automatic sweep_targets(int clocks_high, string label);
     for (int t = 0; t < 32; t++)
       check_search(t, clocks_high, 0.1 + 0.8 * (t % 5) / 4.0, label);
@@ -192,6 +207,68 @@ module tb_sar_trim;
     repeat (60) @(posedge clk);
     #(SETTLE) check_reset_state("idle after a search was reset");
     check_search(22, 3, 0.4, "search after reset");
+
+    // en low after a search: code and done held, clock running, then stopped
+    check_search(21, 3, 0.3, "search before en low");
+    @(posedge clk) #(0.4 * period) en = 1'b0;
+    #(SETTLE) if (cmp_en !== 1'b0) fail("comparator enabled with en low");
+    check_held(5'd21, 1'b1, 20, "en low, clock running");
+    @(negedge clk) clock_run = 1'b0;
+    #(30 * period);
+    if (trim_code !== 5'd21 || trim_done !== 1'b1 || cmp_en !== 1'b0)
+      fail($sformatf("en low, clock stopped: code %b, done %b, cmp_en %b", trim_code, trim_done, cmp_en));
+    en = 1'b1;
+    #(3 * period) clock_run = 1'b1;
+    check_held(5'd21, 1'b1, 20, "en back high after a stopped clock");
+    check_search(6, 3, 0.7, "search after en was low");
+
+    // 50 ns en-low pulse in the third step: the search ends, the code stays
+    begin
+      logic [4:0] aborted_code;
+      target = 9;
+      raise_start(3, 0.3);
+      repeat (30) @(posedge clk);
+      #(0.25 * period) en = 1'b0;
+      #(SETTLE) if (cmp_en !== 1'b0) fail("comparator enabled during a short en-low pulse");
+      #(50.0 - SETTLE) en = 1'b1;
+      @(negedge clk) aborted_code = trim_code;
+      check_held(aborted_code, 1'b0, 60, "after a 50 ns en-low pulse mid-step");
+    end
+    check_search(17, 3, 0.2, "search after a short en-low pulse");
+
+    // trim_start while en is low, then held high across en rising
+    @(posedge clk) #(0.6 * period) en = 1'b0;
+    raise_start(3, 0.5);
+    check_held(5'd17, 1'b1, 30, "trim_start pulse with en low");
+    @(posedge clk) #(0.2 * period) trim_start = 1'b1;
+    check_held(5'd17, 1'b1, 10, "trim_start high with en low");
+    en = 1'b1;
+    check_held(5'd17, 1'b1, 30, "trim_start held high across en rising");
+    trim_start = 1'b0;
+    repeat (4) @(posedge clk);
+    check_search(12, 3, 0.4, "search after trim_start with en low");
+
+    // trim_start rising with en low and the clock stopped, held across the restart
+    @(posedge clk) #(0.3 * period) en = 1'b0;
+    @(negedge clk) clock_run = 1'b0;
+    #(5 * period) trim_start = 1'b1;
+    #(5 * period) en = 1'b1;
+    #(2.5 * period) clock_run = 1'b1;
+    check_held(5'd12, 1'b1, 30, "trim_start raised with the clock stopped");
+    trim_start = 1'b0;
+    repeat (4) @(posedge clk);
+
+    // reset while en is low, released while en is still low
+    @(posedge clk) #(0.3 * period) en = 1'b0;
+    repeat (3) @(posedge clk);
+    #(0.45 * period) rst_n = 1'b0;
+    #(SETTLE) check_reset_state("reset with en low");
+    #(2.5 * period) rst_n = 1'b1;
+    #(SETTLE) check_reset_state("reset released with en low");
+    check_held(MID_CODE, 1'b0, 20, "idle after reset with en low");
+    en = 1'b1;
+    check_held(MID_CODE, 1'b0, 20, "idle after en rose from reset");
+    check_search(27, 3, 0.9, "search after reset with en low");
 
     // Every target at 1 MHz with two-clock starts
     @(posedge clk) period = 1000.0;
