@@ -20,10 +20,11 @@ XM4d d3 vbp s4 vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=100 nf=25 ad=15.08 as=15.
 * Off, M4 alone leaks about 10 uA at ff, 105 C; in series with this standard-Vt
 * header it leaks 0.6 uA. 480 um drops under 40 mV at 4 mA at every corner, and
 * the bias block's load units carry headers of 1/200 of it, so the mirror holds.
-* Three rows of 40 fingers of 4 um, drains on s4
-XHa s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-XHb s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
-XHc s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18
+* Four rows of 30 fingers of 4 um over M4's, 1 mA a row; drains on s4
+XHa s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+XHb s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+XHc s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
+XHd s4 sleep vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.28
 * Rf sets the M3 gate at its drain's DC and loads the output little
 XRf d3 g3 vss sky130_fd_pr__res_high_po w=0.35 l=5
 

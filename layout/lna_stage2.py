@@ -9,6 +9,7 @@ NAME = "lna_stage2"
 # DEVICES
 M3 = ("nfet_01v8", 4.0, 0.15, 40)            # one row
 M4 = ("pfet_01v8_lvt", 4.0, 0.5, 25, 4)      # four rows
+HEADER = ("pfet_01v8", 4.0, 0.15, 30, 4)     # four rows over M4's, 1 mA a row as in M4's
 RS3 = (20.0, 5.2)
 RSH = (20.0, 30.0)
 CC = (21.865, 2)                             # unit side, units
@@ -33,7 +34,9 @@ PAD = 0.5
 SPINE = 2.0
 D3_SPINE = 42.5
 VBP_SPINE = 45.1
-VDD_SPINE = 47.7
+S4_SPINE = 47.7
+VDD_SPINE = 50.3
+SLEEP_X = 15.0                               # met1 column joining the header gates, left of the rows
 G3_SPINE = -4.0
 RIGHT = VDD_SPINE + SPINE + MIM_M3_ENCLOSURE  # capm of the right column
 UNIT_GAP = 1.6
@@ -149,26 +152,51 @@ def draw(lib):
     for index in range(count):
         y = M4_BASE + index * ROW_PITCH
         row = finger_row(cell, device, w, l, fingers, ROW_X, y, gate="top")
-        vdd_track = track(cell, y, NEAR, VDD_SPINE + SPINE)
+        s4_track = track(cell, y, NEAR, S4_SPINE + SPINE)
         d3_track = track(cell, y, FAR, D3_SPINE + SPINE)
         for column in row.sources:
             drop(cell, column, y, NEAR)
         for column in row.drains:
             drop(cell, column, y, FAR)
-        spine_contact(cell, VDD_SPINE, vdd_track.y0, vdd_track.y1)
+        spine_contact(cell, S4_SPINE, s4_track.y0, s4_track.y1)
         spine_contact(cell, D3_SPINE, d3_track.y0, d3_track.y1)
-        _, stubs = tap_band(cell, row, "n", y)
-        for x in stubs:
-            rect(cell, "met1", Box(x - 0.13, vdd_track.y0, x + 0.13, y + BAND[1]))
-            via1(cell, x, (vdd_track.y0 + vdd_track.y1) / 2)
+        # M4's sources sit on s4, so its taps join the well in li1 only and the
+        # header rows tie the well to vdd.
+        body_tap(cell, "n", Box(row.diff.x0 - 1.0, y + BAND[0], row.diff.x1 + 1.0, y + BAND[1]), "li1")
         strap = row.straps["top"]
         centre = (strap.y0 + strap.y1) / 2
         rect(cell, "met1", Box(strap.x1 - 0.5, strap.y0, VBP_SPINE + SPINE, strap.y1))
         spine_contact(cell, VBP_SPINE, centre - PAD / 2, centre + PAD / 2, "met1")
         m4_rows.append(row)
-    top_row = m4_rows[-1]
-    rect(cell, "nwell", Box(top_row.diff.x0 - 1.3, M4_BASE + BAND[0] - 0.25,
-                            top_row.diff.x1 + 1.3, top_row.outline.y1 + 0.3))
+    top_m4 = m4_rows[-1]
+
+    # HEADER, FOUR ROWS OVER M4 IN THE SAME NWELL, DRAINS ON S4
+    device, w, l, fingers, count = HEADER
+    header_rows = []
+    for index in range(count):
+        y = M4_BASE + (len(m4_rows) + index) * ROW_PITCH
+        row = finger_row(cell, device, w, l, fingers, ROW_X, y, gate="top")
+        vdd_track = track(cell, y, NEAR, VDD_SPINE + SPINE)
+        s4_track = track(cell, y, FAR, S4_SPINE + SPINE)
+        for column in row.sources:
+            drop(cell, column, y, NEAR)
+        for column in row.drains:
+            drop(cell, column, y, FAR)
+        spine_contact(cell, VDD_SPINE, vdd_track.y0, vdd_track.y1)
+        spine_contact(cell, S4_SPINE, s4_track.y0, s4_track.y1)
+        _, stubs = tap_band(cell, row, "n", y)
+        for x in stubs:
+            rect(cell, "met1", Box(x - 0.13, vdd_track.y0, x + 0.13, y + BAND[1]))
+            via1(cell, x, (vdd_track.y0 + vdd_track.y1) / 2)
+        strap = row.straps["top"]
+        rect(cell, "met1", Box(SLEEP_X, strap.y0, strap.x0 + 0.5, strap.y1))
+        header_rows.append(row)
+    top_row = header_rows[-1]
+    sleep = rect(cell, "met1", Box(SLEEP_X, header_rows[0].straps["top"].y0, SLEEP_X + 1.0,
+                                   top_row.straps["top"].y1))
+    rect(cell, "nwell", Box(top_m4.diff.x0 - 1.3, M4_BASE + BAND[0] - 0.25,
+                            max(top_m4.diff.x1, top_row.diff.x1) + 1.3, top_row.outline.y1 + 0.3))
+    rect(cell, "met3", Box(S4_SPINE, M4_BASE + NEAR[0], S4_SPINE + SPINE, top_row.diff.y0 + FAR[1]))
 
     # RF BETWEEN M3'S GATE STRAP AND M4'S LOWEST TRACK
     gate = m3.straps["top"]
@@ -217,7 +245,8 @@ def draw(lib):
     spine_top = top_row.straps["top"].y1 + 0.6
     vdd_top = max(cbp_plate.y1, top_row.diff.y0 + NEAR[1])
     vdd = rect(cell, "met3", Box(VDD_SPINE, vdd_bottom, VDD_SPINE + SPINE, vdd_top))
-    vbp = rect(cell, "met3", Box(VBP_SPINE, m4_rows[0].straps["top"].y0 - 0.2, VBP_SPINE + SPINE, spine_top))
+    vbp = rect(cell, "met3", Box(VBP_SPINE, m4_rows[0].straps["top"].y0 - 0.2, VBP_SPINE + SPINE,
+                                 top_m4.straps["top"].y1 + 0.6))
     middle = (cbp_sheet.y0 + cbp_sheet.y1) / 2
     spine_contact(cell, VBP_SPINE, middle - 1.0, middle + 1.0, "met3", "met4")
     rect(cell, "met4", Box(VBP_SPINE, middle - 1.0, cbp_sheet.x0 + 1.0, middle + 1.0))
@@ -260,6 +289,7 @@ def draw(lib):
     label(cell, "met3", "vdd", Box(vdd.x0, vdd.y0 + 4.0, vdd.x1, vdd.y0 + 6.0).grown(-0.2))
     label(cell, "met2", "vss", Box(vss.x0, vss.y0, vss.x0 + 2.0, vss.y1).grown(-0.1))
     label(cell, "met2", "vss_rf", Box(vss_rf.x0, vss_rf.y0, vss_rf.x0 + 2.0, vss_rf.y1).grown(-0.1))
+    label(cell, "met1", "sleep", Box(sleep.x0, sleep.y0 + 2.0, sleep.x1, sleep.y0 + 4.0).grown(-0.1))
 
     boundary(cell)
     return cell

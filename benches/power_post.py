@@ -1,0 +1,218 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+import rf
+from rf.errors import MeasurementError
+
+FREQUENCY = 2.45e9
+RISE_S = 6e-6                 # en rises; t_rise in the deck
+STOP_S = 10e-6
+BURST_PERIOD_S = 50e-9
+BURST_S = 5e-9
+READ_S = 2.5e-9               # read at the end of each burst, once the match has filled
+SETTLED_BURSTS = 4            # the last bursts give the settled gain
+TOLERANCE_DB = 0.5
+FALL_S = 0.2e-6
+STEP_SPAN_S = 3e-6            # the mix DC step is looked for this long after each edge
+QUIET_S = 2e-9                # after a burst, before mix is read as DC again
+LIBRARY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+LIBRARY_NAME = re.compile(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)\.lib$")
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+
+
+# GAIN THROUGH THE WAKE
+
+def burst_gains(time, pad, mix, first, period, length, read, stop, frequency=FREQUENCY):
+    """Gain in dB over the end of each burst: (time read, gain) for bursts from first up to stop."""
+    if not period > length > read > 0:
+        raise MeasurementError("bursts need period > length > read > 0")
+    starts = np.arange(first, stop - length + 1e-15, period)
+    if starts.size == 0:
+        raise MeasurementError("no burst fits before the end of the run")
+    times, gains = [], []
+    for start in starts:
+        end = start + length
+        a_pad = rf.fundamental_amplitude(time, pad, frequency, end - read, end)
+        a_mix = rf.fundamental_amplitude(time, mix, frequency, end - read, end)
+        if not a_pad > 0:
+            raise MeasurementError(f"no tone at the pad in the burst at {start:g} s")
+        times.append(end)
+        gains.append(20 * math.log10(a_mix / a_pad))
+    return np.array(times), np.array(gains)
+
+
+def wake_time(times, gains, edge, settled_count=SETTLED_BURSTS, tolerance=TOLERANCE_DB):
+    """Time from edge to the first read after which every gain stays within tolerance of the settled gain.
+
+    The settled gain is the mean of the last settled_count reads, which must
+    agree within a tenth of the tolerance.
+    """
+    times = np.asarray(times, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if times.size != gains.size or times.size < settled_count + 2:
+        raise MeasurementError("too few gain reads for a wake time")
+    if not np.all(np.isfinite(gains)):
+        raise MeasurementError("a gain read is not finite")
+    tail = gains[-settled_count:]
+    if np.ptp(tail) > tolerance / 10:
+        raise MeasurementError(f"the gain has not settled by the end of the run ({np.ptp(tail):.3f} dB across the last reads)")
+    settled = float(np.mean(tail))
+    outside = np.flatnonzero(np.abs(gains - settled) > tolerance)
+    if outside.size == 0:
+        return float(times[0] - edge), settled
+    last = outside[-1]
+    if last + 1 >= times.size - settled_count:
+        raise MeasurementError("the gain enters the tolerance only among the settled reads")
+    return float(times[last + 1] - edge), settled
+
+
+# MIX DC STEP
+
+def quiet_mask(time, first, period, length, quiet=QUIET_S):
+    """True where no burst is on (nor just over), so mix can be read as DC."""
+    time = np.asarray(time, dtype=float)
+    phase = np.mod(time - first, period)
+    in_burst = (time >= first) & (phase < length + quiet)
+    return ~in_burst
+
+
+def dc_step(time, volts, edge, span, quiet=None, before=50e-9):
+    """Largest deviation of volts from its mean just before edge, within span after it, signed."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if quiet is None:
+        quiet = np.ones(time.shape, dtype=bool)
+    ahead = (time >= edge - before) & (time < edge)
+    after = (time >= edge) & (time <= edge + span) & quiet
+    if ahead.sum() < 2 or after.sum() < 2:
+        raise MeasurementError(f"too few points around the edge at {edge:g} s")
+    base = float(np.mean(volts[ahead]))
+    deviation = volts[after] - base
+    index = int(np.argmax(np.abs(deviation)))
+    return float(deviation[index])
+
+
+# CONTROLLER LEAKAGE FROM LIBERTY
+
+def nearest_library(process, temp, vdd, directory=LIBRARY_DIR):
+    """The library of the same process with the nearest temperature, then the nearest voltage."""
+    candidates = []
+    for path in sorted(Path(directory).glob("*.lib")):
+        match = LIBRARY_NAME.search(path.name)
+        if not match or match.group(1) != process:
+            continue
+        lib_temp = -int(match.group(3)) if match.group(2) else int(match.group(3))
+        lib_vdd = int(match.group(4)) + int(match.group(5)) / 100
+        candidates.append((abs(lib_temp - temp), abs(lib_vdd - vdd), path.name, path, lib_vdd))
+    if not candidates:
+        raise MeasurementError(f"no {process} library in {directory}")
+    best = min(candidates)
+    return best[3], best[4]
+
+
+def cell_leakage_nw(text, cells):
+    """cell_leakage_power of each named cell, in nW, from a Liberty file's text."""
+    unit = re.search(r'leakage_power_unit\s*:\s*"?1(n|u|p)W"?', text)
+    if not unit:
+        raise MeasurementError("the library states no leakage_power_unit")
+    scale = {"p": 1e-3, "n": 1.0, "u": 1e3}[unit.group(1)]
+    leakage = {}
+    for name in cells:
+        start = re.search(r'\bcell\s*\(\s*"?%s"?\s*\)' % re.escape(name), text)
+        if not start:
+            raise MeasurementError(f"cell {name} is not in the library")
+        value = re.compile(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;").search(text, start.end())
+        following = re.compile(r'\bcell\s*\(').search(text, start.end())
+        if not value or (following and following.start() < value.start()):
+            raise MeasurementError(f"cell {name} has no cell_leakage_power")
+        leakage[name] = float(value.group(1)) * scale
+    return leakage
+
+
+def controller_leakage_ua(counts, library_text, library_vdd):
+    """Summed leakage current of the mapped cells at the library's own voltage."""
+    if not counts:
+        raise MeasurementError("the synthesised controller has no cells")
+    leakage = cell_leakage_nw(library_text, counts)
+    power_nw = sum(leakage[name] * number for name, number in counts.items())
+    return power_nw * 1e-3 / library_vdd
+
+
+def synthesised_cells(rtl, library):
+    """Cell counts of the controller mapped to the library by Yosys."""
+    with tempfile.TemporaryDirectory() as work:
+        netlist = Path(work) / "sar_trim.json"
+        script = (f"read_slang {rtl}; synth -top sar_trim -flatten; dfflibmap -liberty {library}; "
+                  f"abc -liberty {library}; opt_clean; write_json {netlist}")
+        done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                              env={**os.environ, "TMPDIR": "/tmp", "TERM": os.environ.get("TERM", "dumb")})
+        if done.returncode != 0:
+            raise MeasurementError(f"yosys failed: {done.stderr[-500:]}")
+        return cell_counts(json.loads(netlist.read_text()))
+
+
+def cell_counts(netlist):
+    counts = {}
+    for cell in netlist["modules"]["sar_trim"]["cells"].values():
+        counts[cell["type"]] = counts.get(cell["type"], 0) + 1
+    unmapped = [name for name in counts if not name.startswith("sky130_fd_sc_hd__")]
+    if unmapped:
+        raise MeasurementError(f"cells left unmapped: {', '.join(sorted(unmapped))}")
+    return counts
+
+
+def read_figures(log):
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    for name in ("core_off_ua", "core_off_drift_ua", "ibias_off_mv"):
+        if name not in figures:
+            raise MeasurementError(f"run.log prints no {name}")
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    figures = read_figures((folder / "run.log").read_text())
+    time, vectors = rf.read_wrdata(folder / "power.txt", required=("v(rf_in)", "v(mix)"))
+
+    # OFF CURRENT
+    process = os.environ["SIGNOFF_PROCESS"]
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    library, library_vdd = nearest_library(process, temp, vdd)
+    tt_library, _ = nearest_library("tt", 25, 1.8)
+    counts = synthesised_cells(Path.cwd() / "rtl/sar_trim.sv", tt_library)
+    controller = controller_leakage_ua(counts, library.read_text(), library_vdd)
+    print(f"controller library: {library.name}, {sum(counts.values())} cells")
+    print(f"controller_leak_ua = {controller:.4f}")
+    print(f"off_ua = {figures['core_off_ua'] + controller:.4f}")
+
+    # WAKE
+    times, gains = burst_gains(time, vectors["v(rf_in)"], vectors["v(mix)"], RISE_S, BURST_PERIOD_S,
+                               BURST_S, READ_S, STOP_S)
+    wake, settled = wake_time(times, gains, RISE_S)
+    first = gains[0]
+    print(f"settled_gain_db = {settled:.3f}")
+    print(f"first_gain_db = {first:.3f}")
+    print(f"wake_us = {1e6 * wake:.3f}")
+
+    # MIX DC STEP
+    quiet = quiet_mask(time, RISE_S, BURST_PERIOD_S, BURST_S)
+    fall = dc_step(time, vectors["v(mix)"], FALL_S, STEP_SPAN_S, quiet)
+    rise = dc_step(time, vectors["v(mix)"], RISE_S, STEP_SPAN_S, quiet)
+    print(f"mix_step_fall_mv = {1000 * fall:.1f}")
+    print(f"mix_step_rise_mv = {1000 * rise:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"power: {error}")
