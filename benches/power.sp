@@ -14,10 +14,14 @@ Xdut rf_in res1 res2 src mix vdd vss_rf vss ibias en test_en code0 code1 code2 c
 Ven en 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall+10n} 0 {t_rise} 0 {t_rise+10n} {vdd})
 
 * BENCH REFERENCE
-* The chip's 20 uA reference with its 1 Mohm is off while en is low. It follows
-* en with a 20 ns linear edge that starts with en's.
+* The chip's 20 uA reference with its 1 Mohm is off while en is low. The
+* current follows en with a 20 ns linear edge that starts with en's, and the
+* 1 Mohm leaves with it.
+Iref vdd_board ref_meter pwl(0 20u {t_fall} 20u {t_fall+20n} 0 {t_rise} 0 {t_rise+20n} 20u)
 Vref_on ref_on 0 pwl(0 1 {t_fall} 1 {t_fall+20n} 0 {t_rise} 0 {t_rise+20n} 1)
-Bref vdd_board ref_meter i = v(ref_on) * (20u + (v(vdd_board) - v(ibias)) / 1meg)
+Sref vdd_board ref_open ref_on 0 reference_switch
+.model reference_switch sw vt=0.5 ron=1 roff=1e15
+Rref ref_open ref_meter 1meg
 Vref_meter ref_meter ibias 0
 
 * MIXER SWITCH PAIR, SOURCES ON MIX
@@ -38,11 +42,15 @@ Cdet_in det_in 0 10p
 Cdet_ref det_ref 0 10p
 
 * -30 DBM BURSTS AFTER EN RISES
-* 5 ns of tone every 50 ns, so the gain is read through the wake without
+* 5 ns of tone every 100 ns, so the gain is read through the wake without
 * stepping the whole wake at the RF step.
-Vburst burst 0 pulse(0 1 {t_rise} 0.5n 0.5n 4.5n 50n)
+Vburst burst 0 pulse(0 1 {t_rise} 0.5n 0.5n 4.5n 100n)
 Bport port1 0 v = 0.02 * v(burst) * sin(2 * pi * 2.45e9 * (time - {t_rise}))
 Rport1 port1 rf_in 50
+
+* The default trtol leaves about 8 points a period in the bursts and reads the
+* gain 0.7 dB under the ac bench's at tt; 2 keeps it within 0.2 dB.
+.options trtol=2
 
 .control
 set num_threads=1
@@ -68,7 +76,7 @@ meas tran ibias_off avg v(ibias) from=5u to=5.99u
 foreach pin en test_en cmp_en code0 code1 code2 code3 code4
   meas tran pin_off avg i(v$pin) from=5u to=5.99u
   let pin_na = -1e9 * pin_off
-  echo "pin_$pin""_off_na = $&pin_na"
+  echo "pin_off_na_$pin = $&pin_na"
 end
 let supply_on_ma = -1000 * supply_on
 let supply_off_ua = -1e6 * supply_off

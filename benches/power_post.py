@@ -15,7 +15,7 @@ from rf.errors import MeasurementError
 FREQUENCY = 2.45e9
 RISE_S = 6e-6                 # en rises; t_rise in the deck
 STOP_S = 10e-6
-BURST_PERIOD_S = 50e-9
+BURST_PERIOD_S = 100e-9
 BURST_S = 5e-9
 READ_S = 2.5e-9               # read at the end of each burst, once the match has filled
 SETTLED_BURSTS = 4            # the last bursts give the settled gain
