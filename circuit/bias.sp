@@ -3,11 +3,15 @@
 * ENABLE
 XEN_N sleep en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives stage 2's 480 um header gate, about 1 pF, in a few ns
 XEN_P sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XON_N awake sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON_P awake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * POWER-DOWN SWITCHES
-* The bench's reference is off while en is low, and ibias is clamped so that
-* it cannot float up to the supply through the chip's ESD diode.
-XREF_ON ibias en ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; under 10 mV at 20 uA at ss_cold
+* The chip's reference is off while en is low, and ibias is clamped so that
+* it cannot float up to the supply through the ESD diode. The diode is cut
+* from awake, one inverter after the clamp's gate, so that the reference still
+* falling after en finds the clamp on: cut first, it drove ibias to 6.5 V at tt.
+XREF_ON ibias awake ref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; under 10 mV at 20 uA at ss_cold
 XREF_CLAMP ibias sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVBN_OFF vbn sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVCAS_OFF vcas sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,6 +81,7 @@ XCCAS vcas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25 ; 1 pF here, 2 pF more at M2
 C1 ibias vss 5f
 C8 ref vss 5f
 C9 sleep vss 20f
+C15 awake vss 2f
 C10 det_en vss 10f
 C11 det_en_b vss 2f
 C12 dn vss 1f

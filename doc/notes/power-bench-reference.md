@@ -1,0 +1,15 @@
+# Power bench stalled on its reference source
+
+The first power bench modelled the bench reference as one behavioural source, a current of 20 uA plus (vdd - V(ibias)) / 1 Mohm scaled by a control voltage that followed en. At tt on the schematic the run took 317 s for the first microsecond, and `rusage` showed about 37 Newton iterations for every time point (52,987 for 1,440 points before en had even fallen).
+
+## Cause
+
+The behavioural source ties its current to V(ibias), which the reference diode holds at the high-gain node of the bias loop. Each step then needed dozens of iterations to agree on both. Replacing it by the fixed source of the other benches ran the same interval in 0.07 s.
+
+## Fix
+
+- The reference is a PWL current source that follows en with a 20 ns edge, and its 1 Mohm goes with it through a bench switch (`Sref`, 1 ohm on, 1e15 ohm off). The whole bench (10 us, off current, wake with 40 bursts) then ran in 67 s at tt on the schematic.
+
+## Gain read in the bursts
+
+With ngspice's default trtol the bursts held about 8 time points a period, and the settled gain read 18.61 dB against 19.28 dB from the ac bench (tt, schematic). With `trtol=2` it reads 19.11 dB for about the same run time, because the bursts were also thinned from every 50 ns to every 100 ns. The wake is taken against the bench's own settled gain, so the remaining 0.17 dB is common to every read.
