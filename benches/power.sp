@@ -4,7 +4,7 @@
 .include benches/fixtures/mixer.sp
 .include circuit/lna_core.sp
 
-.param t_fall=0.2u t_rise=6u t_stop=10u
+.param t_fall=0.2u t_rise=6u
 
 Vsupply vdd_board 0 {vdd}
 Xboard rf_in res1 res2 src vdd vss vss_rf vdd_board board
@@ -42,9 +42,11 @@ Cdet_in det_in 0 10p
 Cdet_ref det_ref 0 10p
 
 * -30 DBM BURSTS AFTER EN RISES
-* 5 ns of tone every 100 ns, so the gain is read through the wake without
-* stepping the whole wake at the RF step.
-Vburst burst 0 pulse(0 1 {t_rise} 0.5n 0.5n 4.5n 100n)
+* 4.5 ns of tone every 100 ns for 1.6 us, then every 400 ns to 3.2 us, so the
+* gain is read through the wake without stepping the whole wake at the RF step.
+Vdense dense 0 pulse(0 1 {t_rise} 0.5n 0.5n 4n 100n)
+Vsparse sparse 0 pulse(0 1 {t_rise+2u} 0.5n 0.5n 4n 400n)
+Bburst burst 0 v = time < {t_rise+1.65u} ? v(dense) : (time > {t_rise+1.95u} ? v(sparse) : 0)
 Bport port1 0 v = 0.02 * v(burst) * sin(2 * pi * 2.45e9 * (time - {t_rise}))
 Rport1 port1 rf_in 50
 
@@ -61,7 +63,7 @@ set numdgt=10
 
 save v(rf_in) v(mix) v(en) v(ibias) v(xdut.va) v(xdut.vbn) v(xdut.vbp) v(xdut.vcas) i(vsupply) i(vref_meter)
 + i(ven) i(vtest_en) i(vcmp_en) i(vcode0) i(vcode1) i(vcode2) i(vcode3) i(vcode4)
-tran 5n 10u 0 5n
+tran 20n 9.21u 0 20n
 
 * OFF CURRENT
 * Averaged over the last microsecond before en rises, and over the one before

@@ -14,15 +14,14 @@ from rf.errors import MeasurementError
 
 FREQUENCY = 2.45e9
 RISE_S = 6e-6                 # en rises; t_rise in the deck
-STOP_S = 10e-6
-BURST_PERIOD_S = 100e-9
-BURST_S = 5e-9
-READ_S = 2.5e-9               # read at the end of each burst, once the match has filled
+BURST_STARTS_S = RISE_S + np.concatenate((np.arange(16) * 100e-9, 2e-6 + np.arange(4) * 400e-9))
+BURST_S = 4.5e-9              # to the start of the falling edge
+READ_S = 2e-9                 # read at the end of each burst, once the match has filled
 SETTLED_BURSTS = 4            # the last bursts give the settled gain
 TOLERANCE_DB = 0.5
 FALL_S = 0.2e-6
 STEP_SPAN_S = 3e-6            # the mix DC step is looked for this long after each edge
-QUIET_S = 2e-9                # after a burst, before mix is read as DC again
+QUIET_S = 2.5e-9              # after a burst, before mix is read as DC again
 LIBRARY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 LIBRARY_NAME = re.compile(r"sky130_fd_sc_hd__(tt|ss|ff)_(n?)(\d+)C_(\d)v(\d\d)\.lib$")
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
@@ -30,13 +29,13 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 # GAIN THROUGH THE WAKE
 
-def burst_gains(time, pad, mix, first, period, length, read, stop, frequency=FREQUENCY):
-    """Gain in dB over the end of each burst: (time read, gain) for bursts from first up to stop."""
-    if not period > length > read > 0:
-        raise MeasurementError("bursts need period > length > read > 0")
-    starts = np.arange(first, stop - length + 1e-15, period)
-    if starts.size == 0:
-        raise MeasurementError("no burst fits before the end of the run")
+def burst_gains(time, pad, mix, starts, length, read, frequency=FREQUENCY):
+    """Gain in dB over the end of each burst: (time read, gain) for bursts starting at starts."""
+    starts = np.asarray(starts, dtype=float)
+    if not length > read > 0:
+        raise MeasurementError("bursts need length > read > 0")
+    if starts.size == 0 or np.any(np.diff(starts) <= length):
+        raise MeasurementError("burst starts must ascend by more than a burst")
     times, gains = [], []
     for start in starts:
         end = start + length
@@ -76,11 +75,12 @@ def wake_time(times, gains, edge, settled_count=SETTLED_BURSTS, tolerance=TOLERA
 
 # MIX DC STEP
 
-def quiet_mask(time, first, period, length, quiet=QUIET_S):
+def quiet_mask(time, starts, length, quiet=QUIET_S):
     """True where no burst is on (nor just over), so mix can be read as DC."""
     time = np.asarray(time, dtype=float)
-    phase = np.mod(time - first, period)
-    in_burst = (time >= first) & (phase < length + quiet)
+    in_burst = np.zeros(time.shape, dtype=bool)
+    for start in starts:
+        in_burst |= (time >= start) & (time < start + length + quiet)
     return ~in_burst
 
 
@@ -195,8 +195,7 @@ def main():
     print(f"off_ua = {figures['core_off_ua'] + controller:.4f}")
 
     # WAKE
-    times, gains = burst_gains(time, vectors["v(rf_in)"], vectors["v(mix)"], RISE_S, BURST_PERIOD_S,
-                               BURST_S, READ_S, STOP_S)
+    times, gains = burst_gains(time, vectors["v(rf_in)"], vectors["v(mix)"], BURST_STARTS_S, BURST_S, READ_S)
     wake, settled = wake_time(times, gains, RISE_S)
     first = gains[0]
     print(f"settled_gain_db = {settled:.3f}")
@@ -204,7 +203,7 @@ def main():
     print(f"wake_us = {1e6 * wake:.3f}")
 
     # MIX DC STEP
-    quiet = quiet_mask(time, RISE_S, BURST_PERIOD_S, BURST_S)
+    quiet = quiet_mask(time, BURST_STARTS_S, BURST_S)
     fall = dc_step(time, vectors["v(mix)"], FALL_S, STEP_SPAN_S, quiet)
     rise = dc_step(time, vectors["v(mix)"], RISE_S, STEP_SPAN_S, quiet)
     print(f"mix_step_fall_mv = {1000 * fall:.1f}")

@@ -8,7 +8,11 @@ from benches.power_post import (burst_gains, cell_counts, cell_leakage_nw, contr
 from rf.errors import MeasurementError
 
 FREQUENCY = 2.45e9
-FIRST, PERIOD, LENGTH, READ = 1e-6, 50e-9, 5e-9, 2.5e-9
+FIRST, PERIOD, LENGTH, READ = 1e-6, 100e-9, 4.5e-9, 2e-9
+
+
+def starts(count):
+    return FIRST + np.arange(count) * PERIOD
 
 
 def bursts(gains_db, pad_amplitude=0.01):
@@ -28,21 +32,21 @@ def bursts(gains_db, pad_amplitude=0.01):
 def test_burst_gains_known_answer():
     known = [10.0, 14.0, 17.0, 18.0]
     time, pad, mix = bursts(known)
-    times, gains = burst_gains(time, pad, mix, FIRST, PERIOD, LENGTH, READ, time[-1])
+    times, gains = burst_gains(time, pad, mix, starts(len(known)), LENGTH, READ)
     assert gains == pytest.approx(known, abs=0.02)
     assert times[0] == pytest.approx(FIRST + LENGTH)
 
 
 def test_burst_gains_sign_follows_the_ports():
     time, pad, mix = bursts([12.0, 12.0])
-    _, gains = burst_gains(time, mix - 0.5, pad, FIRST, PERIOD, LENGTH, READ, time[-1])
+    _, gains = burst_gains(time, mix - 0.5, pad, starts(2), LENGTH, READ)
     assert gains == pytest.approx([-12.0, -12.0], abs=0.02)
 
 
 def test_burst_without_tone_fails():
     time, pad, mix = bursts([12.0, 12.0])
     with pytest.raises(MeasurementError):
-        burst_gains(time, np.zeros(time.size), mix, FIRST, PERIOD, LENGTH, READ, time[-1])
+        burst_gains(time, np.zeros(time.size), mix, starts(2), LENGTH, READ)
 
 
 def wake_reads(start_db, settled_db=18.0, tau=300e-9, count=80):
@@ -83,9 +87,15 @@ def test_wake_time_fails_on_too_few_reads():
         wake_time([1e-6, 2e-6], [18.0, 18.0], 0.0)
 
 
+def test_burst_starts_that_overlap_fail():
+    time, pad, mix = bursts([12.0, 12.0])
+    with pytest.raises(MeasurementError):
+        burst_gains(time, pad, mix, [FIRST, FIRST + 1e-9], LENGTH, READ)
+
+
 def test_quiet_mask_leaves_out_bursts():
     time = np.array([0.5e-6, FIRST + 1e-9, FIRST + 6e-9, FIRST + 8e-9, FIRST + PERIOD + 3e-9])
-    assert list(quiet_mask(time, FIRST, PERIOD, LENGTH)) == [True, False, False, True, False]
+    assert list(quiet_mask(time, starts(2), LENGTH)) == [True, False, False, True, False]
 
 
 def step(volts_first, volts_second):
