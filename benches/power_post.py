@@ -17,7 +17,7 @@ RISE_S = 6e-6                 # en rises; t_rise in the deck
 BURST_STARTS_S = RISE_S + np.concatenate((np.arange(16) * 100e-9, 2e-6 + np.arange(4) * 400e-9))
 BURST_S = 4.5e-9              # to the start of the falling edge
 READ_S = 2e-9                 # read at the end of each burst, once the match has filled
-SETTLED_BURSTS = 4            # the last bursts give the settled gain
+SETTLED_BURSTS = 2            # the last two reads, 400 ns apart, give the settled gain
 TOLERANCE_DB = 0.5
 FALL_S = 0.2e-6
 STEP_SPAN_S = 3e-6            # the mix DC step is looked for this long after each edge
@@ -52,7 +52,9 @@ def wake_time(times, gains, edge, settled_count=SETTLED_BURSTS, tolerance=TOLERA
     """Time from edge to the first read after which every gain stays within tolerance of the settled gain.
 
     The settled gain is the mean of the last settled_count reads, which must
-    agree within a tenth of the tolerance.
+    agree within a tenth of the tolerance. The mix DC step after en rises moves
+    the gain by a few hundredths of a dB for a microsecond or more, so only the
+    last reads can serve.
     """
     times = np.asarray(times, dtype=float)
     gains = np.asarray(gains, dtype=float)

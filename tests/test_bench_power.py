@@ -49,8 +49,9 @@ def test_burst_without_tone_fails():
         burst_gains(time, np.zeros(time.size), mix, starts(2), LENGTH, READ)
 
 
-def wake_reads(start_db, settled_db=18.0, tau=300e-9, count=80):
-    times = 1e-6 + np.arange(count) * 50e-9
+def wake_reads(start_db, settled_db=18.0, tau=300e-9):
+    """Reads every 100 ns for 1.6 us and every 400 ns from 2 to 3.2 us after en rises at 1 us, as in the bench."""
+    times = 1e-6 + np.concatenate((np.arange(16) * 100e-9, 2e-6 + np.arange(4) * 400e-9))
     gains = settled_db + (start_db - settled_db) * np.exp(-(times - 1e-6) / tau)
     return times, gains
 
@@ -61,14 +62,14 @@ def test_wake_time_from_below_and_above(start_db):
     wake, settled = wake_time(times, gains, 1e-6)
     exact = 300e-9 * math.log(10.0 / 0.5)
     assert settled == pytest.approx(18.0, abs=1e-3)
-    assert exact <= wake < exact + 50e-9
+    assert exact <= wake < exact + 100e-9
 
 
 def test_wake_time_takes_the_last_excursion():
     times, gains = wake_reads(8.0)
-    gains[30] += 1.0
+    gains[12] += 1.0
     wake, _ = wake_time(times, gains, 1e-6)
-    assert wake == pytest.approx(times[31] - 1e-6)
+    assert wake == pytest.approx(times[13] - 1e-6)
 
 
 def test_wake_time_already_settled():
@@ -77,7 +78,7 @@ def test_wake_time_already_settled():
 
 
 def test_wake_time_fails_while_still_moving():
-    times, gains = wake_reads(8.0, tau=3e-6)
+    times, gains = wake_reads(8.0, tau=1e-6)
     with pytest.raises(MeasurementError):
         wake_time(times, gains, 1e-6)
 
