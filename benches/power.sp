@@ -4,7 +4,7 @@
 .include benches/fixtures/mixer.sp
 .include circuit/lna_core.sp
 
-.param t_fall=0.2u t_rise=6u
+.param t_fall=0.2u t_rise=100u
 
 Vsupply vdd_board 0 {vdd}
 Xboard rf_in res1 res2 src vdd vss vss_rf vdd_board board
@@ -63,20 +63,22 @@ set numdgt=10
 
 save v(rf_in) v(mix) v(en) v(ibias) v(xdut.va) v(xdut.vbn) v(xdut.vbp) v(xdut.vcas) i(vsupply) i(vref_meter)
 + i(ven) i(vtest_en) i(vcmp_en) i(vcode0) i(vcode1) i(vcode2) i(vcode3) i(vcode4)
-tran 20n 9.21u 0 20n
+tran 20n 103.21u 0 1u
 
 * OFF CURRENT
-* Averaged over the last microsecond before en rises, and over the one before
-* it to show that the core has discharged.
+* Averaged over the last 10 us before en rises, and over the 10 us before
+* that to show how far the core has discharged. The DAC's reference pfets
+* turn off in subthreshold, so va and the current fall slowly for tens of
+* microseconds; the same slow fall makes the wake longer than after a short off.
 meas tran supply_on avg i(vsupply) from=0.1u to=0.2u
-meas tran supply_off avg i(vsupply) from=5u to=5.99u
-meas tran supply_early avg i(vsupply) from=4u to=5u
+meas tran supply_off avg i(vsupply) from=90u to=100u
+meas tran supply_early avg i(vsupply) from=80u to=90u
 meas tran reference_on avg i(vref_meter) from=0.1u to=0.2u
-meas tran reference_off avg i(vref_meter) from=5u to=5.99u
-meas tran reference_early avg i(vref_meter) from=4u to=5u
-meas tran ibias_off avg v(ibias) from=5u to=5.99u
+meas tran reference_off avg i(vref_meter) from=90u to=100u
+meas tran reference_early avg i(vref_meter) from=80u to=90u
+meas tran ibias_off avg v(ibias) from=90u to=100u
 foreach pin en test_en cmp_en code0 code1 code2 code3 code4
-  meas tran pin_off avg i(v$pin) from=5u to=5.99u
+  meas tran pin_off avg i(v$pin) from=90u to=100u
   let pin_na = -1e9 * pin_off
   echo "pin_off_na_$pin = $&pin_na"
 end

@@ -13,7 +13,7 @@ import rf
 from rf.errors import MeasurementError
 
 FREQUENCY = 2.45e9
-RISE_S = 6e-6                 # en rises; t_rise in the deck
+RISE_S = 100e-6               # en rises; t_rise in the deck
 BURST_STARTS_S = RISE_S + np.concatenate((np.arange(16) * 100e-9, 2e-6 + np.arange(4) * 400e-9))
 BURST_S = 4.5e-9              # to the start of the falling edge
 READ_S = 2e-9                 # read at the end of each burst, once the match has filled
@@ -86,18 +86,17 @@ def quiet_mask(time, starts, length, quiet=QUIET_S):
     return ~in_burst
 
 
-def dc_step(time, volts, edge, span, quiet=None, before=50e-9):
-    """Largest deviation of volts from its mean just before edge, within span after it, signed."""
+def dc_step(time, volts, edge, span, quiet=None):
+    """Largest deviation of volts from its last value before edge, within span after it, signed."""
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if quiet is None:
         quiet = np.ones(time.shape, dtype=bool)
-    ahead = (time >= edge - before) & (time < edge)
+    ahead = time < edge
     after = (time >= edge) & (time <= edge + span) & quiet
-    if ahead.sum() < 2 or after.sum() < 2:
+    if not ahead.any() or after.sum() < 2:
         raise MeasurementError(f"too few points around the edge at {edge:g} s")
-    base = float(np.mean(volts[ahead]))
-    deviation = volts[after] - base
+    deviation = volts[after] - volts[ahead][-1]
     index = int(np.argmax(np.abs(deviation)))
     return float(deviation[index])
 
