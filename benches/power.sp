@@ -4,7 +4,7 @@
 .include benches/fixtures/mixer.sp
 .include circuit/lna_core.sp
 
-.param t_fall=0.2u t_rise=100u
+.param t_fall=1u t_rise=100u
 
 Vsupply vdd_board 0 {vdd}
 Xboard rf_in res1 res2 src vdd vss vss_rf vdd_board board
@@ -44,8 +44,10 @@ Cdet_ref det_ref 0 10p
 * -30 DBM BURSTS AFTER EN RISES
 * 4.5 ns of tone every 100 ns for 1.6 us, then every 400 ns to 3.2 us, so the
 * gain is read through the wake without stepping the whole wake at the RF step.
-Vdense dense 0 pulse(0 1 {t_rise} 0.5n 0.5n 4n 100n)
-Vsparse sparse 0 pulse(0 1 {t_rise+2u} 0.5n 0.5n 4n 400n)
+* The envelope has a vertex every 0.1 ns on its flat top: with only the
+* corners of a pulse as breakpoints, steps of a microsecond jumped whole bursts.
+Vdense dense 0 pwl(0 0 0.5n 1 0.6n 1 0.7n 1 0.8n 1 0.9n 1 1.0n 1 1.1n 1 1.2n 1 1.3n 1 1.4n 1 1.5n 1 1.6n 1 1.7n 1 1.8n 1 1.9n 1 2.0n 1 2.1n 1 2.2n 1 2.3n 1 2.4n 1 2.5n 1 2.6n 1 2.7n 1 2.8n 1 2.9n 1 3.0n 1 3.1n 1 3.2n 1 3.3n 1 3.4n 1 3.5n 1 3.6n 1 3.7n 1 3.8n 1 3.9n 1 4.0n 1 4.1n 1 4.2n 1 4.3n 1 4.4n 1 4.5n 1 5n 0 100n 0) r=0 td={t_rise}
+Vsparse sparse 0 pwl(0 0 0.5n 1 0.6n 1 0.7n 1 0.8n 1 0.9n 1 1.0n 1 1.1n 1 1.2n 1 1.3n 1 1.4n 1 1.5n 1 1.6n 1 1.7n 1 1.8n 1 1.9n 1 2.0n 1 2.1n 1 2.2n 1 2.3n 1 2.4n 1 2.5n 1 2.6n 1 2.7n 1 2.8n 1 2.9n 1 3.0n 1 3.1n 1 3.2n 1 3.3n 1 3.4n 1 3.5n 1 3.6n 1 3.7n 1 3.8n 1 3.9n 1 4.0n 1 4.1n 1 4.2n 1 4.3n 1 4.4n 1 4.5n 1 5n 0 400n 0) r=0 td={t_rise+2u}
 Bburst burst 0 v = time < {t_rise+1.65u} ? v(dense) : (time > {t_rise+1.95u} ? v(sparse) : 0)
 Bport port1 0 v = 0.02 * v(burst) * sin(2 * pi * 2.45e9 * (time - {t_rise}))
 Rport1 port1 rf_in 50
@@ -63,17 +65,17 @@ set numdgt=10
 
 save v(rf_in) v(mix) v(en) v(ibias) v(xdut.va) v(xdut.vbn) v(xdut.vbp) v(xdut.vcas) i(vsupply) i(vref_meter)
 + i(ven) i(vtest_en) i(vcmp_en) i(vcode0) i(vcode1) i(vcode2) i(vcode3) i(vcode4)
-tran 20n 103.21u 0 1u
+tran 20n 103.21u 0 100n
 
 * OFF CURRENT
 * Averaged over the last 10 us before en rises, and over the 10 us before
 * that to show how far the core has discharged. The DAC's reference pfets
 * turn off in subthreshold, so va and the current fall slowly for tens of
 * microseconds; the same slow fall makes the wake longer than after a short off.
-meas tran supply_on avg i(vsupply) from=0.1u to=0.2u
+meas tran supply_on avg i(vsupply) from=0.5u to=1u
 meas tran supply_off avg i(vsupply) from=90u to=100u
 meas tran supply_early avg i(vsupply) from=80u to=90u
-meas tran reference_on avg i(vref_meter) from=0.1u to=0.2u
+meas tran reference_on avg i(vref_meter) from=0.5u to=1u
 meas tran reference_off avg i(vref_meter) from=90u to=100u
 meas tran reference_early avg i(vref_meter) from=80u to=90u
 meas tran ibias_off avg v(ibias) from=90u to=100u

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import re
 import subprocess
@@ -19,7 +18,7 @@ BURST_S = 4.5e-9              # to the start of the falling edge
 READ_S = 2e-9                 # read at the end of each burst, once the match has filled
 SETTLED_BURSTS = 2            # the last two reads, 400 ns apart, give the settled gain
 TOLERANCE_DB = 0.5
-FALL_S = 0.2e-6
+FALL_S = 1e-6
 STEP_SPAN_S = 3e-6            # the mix DC step is looked for this long after each edge
 QUIET_S = 2.5e-9              # after a burst, before mix is read as DC again
 LIBRARY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -36,16 +35,19 @@ def burst_gains(time, pad, mix, starts, length, read, frequency=FREQUENCY):
         raise MeasurementError("bursts need length > read > 0")
     if starts.size == 0 or np.any(np.diff(starts) <= length):
         raise MeasurementError("burst starts must ascend by more than a burst")
-    times, gains = [], []
+    times, pads, mixes = [], [], []
     for start in starts:
         end = start + length
-        a_pad = rf.fundamental_amplitude(time, pad, frequency, end - read, end)
-        a_mix = rf.fundamental_amplitude(time, mix, frequency, end - read, end)
-        if not a_pad > 0:
-            raise MeasurementError(f"no tone at the pad in the burst at {start:g} s")
         times.append(end)
-        gains.append(20 * math.log10(a_mix / a_pad))
-    return np.array(times), np.array(gains)
+        pads.append(rf.fundamental_amplitude(time, pad, frequency, end - read, end))
+        mixes.append(rf.fundamental_amplitude(time, mix, frequency, end - read, end))
+
+    # A burst that the time steps jumped leaves no tone at the pad.
+    pads = np.array(pads)
+    weak = np.flatnonzero(~(pads > 0.5 * np.median(pads)))
+    if weak.size:
+        raise MeasurementError(f"no tone at the pad in the burst at {starts[weak[0]]:g} s")
+    return np.array(times), 20 * np.log10(np.array(mixes) / pads)
 
 
 def wake_time(times, gains, edge, settled_count=SETTLED_BURSTS, tolerance=TOLERANCE_DB):

@@ -88,6 +88,13 @@ def test_wake_time_fails_on_too_few_reads():
         wake_time([1e-6, 2e-6], [18.0, 18.0], 0.0)
 
 
+def test_burst_missing_at_the_pad_fails():
+    time, pad, mix = bursts([12.0, 12.0, 12.0])
+    pad[(time > FIRST + PERIOD) & (time < FIRST + 2 * PERIOD)] = 0.0
+    with pytest.raises(MeasurementError):
+        burst_gains(time, pad, mix, starts(3), LENGTH, READ)
+
+
 def test_burst_starts_that_overlap_fail():
     time, pad, mix = bursts([12.0, 12.0])
     with pytest.raises(MeasurementError):
