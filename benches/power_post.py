@@ -42,9 +42,10 @@ def burst_gains(time, pad, mix, starts, length, read, frequency=FREQUENCY):
         pads.append(rf.fundamental_amplitude(time, pad, frequency, end - read, end))
         mixes.append(rf.fundamental_amplitude(time, mix, frequency, end - read, end))
 
-    # A burst that the time steps jumped leaves no tone at the pad.
+    # A burst that the time steps jumped leaves no tone at the pad (5e-5 of the
+    # others when it happened). The pad itself falls to half while M1 wakes.
     pads = np.array(pads)
-    weak = np.flatnonzero(~(pads > 0.5 * np.median(pads)))
+    weak = np.flatnonzero(~(pads > 0.1 * np.median(pads)))
     if weak.size:
         raise MeasurementError(f"no tone at the pad in the burst at {starts[weak[0]]:g} s")
     return np.array(times), 20 * np.log10(np.array(mixes) / pads)

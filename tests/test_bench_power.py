@@ -95,6 +95,14 @@ def test_burst_missing_at_the_pad_fails():
         burst_gains(time, pad, mix, starts(3), LENGTH, READ)
 
 
+def test_burst_with_the_pad_at_a_third_is_read():
+    time, pad, mix = bursts([12.0, 12.0, 12.0])
+    second = (time > FIRST + PERIOD) & (time < FIRST + 2 * PERIOD)
+    pad[second] /= 3.0
+    _, gains = burst_gains(time, pad, mix, starts(3), LENGTH, READ)
+    assert gains[1] == pytest.approx(12.0 + 20 * np.log10(3.0), abs=0.02)
+
+
 def test_burst_starts_that_overlap_fail():
     time, pad, mix = bursts([12.0, 12.0])
     with pytest.raises(MeasurementError):
