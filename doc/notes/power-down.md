@@ -33,14 +33,18 @@ The bench runs the macro on its board from a trim search at the operating point,
 
 `signoff run signoff/power.toml -j 2`, extracted core (the five drawn cells) with the bias, comparator and detector as schematics:
 
-| corner | code | off current (uA) | controller (uA) | wake (us) | mix step at fall, rise (mV) |
-|---|---|---|---|---|---|
-| tt | | | | | |
-| ss_hot | | | | | |
-| ss_cold | | | | | |
-| ff_cold | | | | | |
-| ff 105 C 1.62 V | | | | | |
-| ff 105 C 1.98 V | | | | | |
+| corner | code | core off current (uA) | controller (uA) | off current (uA) | wake (us) | mix step at fall, rise (mV) |
+|---|---|---|---|---|---|---|
+| tt | 16 | 0.012 | 0.0002 | 0.013 | 0.81 | -798, +545 |
+| ss_hot | 16 | 0.082 | 0.353 | 0.435 | 1.31 | -819, +558 |
+| ss_cold | 11 | 0.005 | 0.0000 | 0.005 | 1.01 | -841, +538 |
+| ff_cold | 15 | 0.008 | 0.0003 | 0.008 | 0.61 | -763, +439 |
+| ff, 105 C, 1.62 V | 24 | 2.553 | 0.377 | 2.929 | 0.61 | -734, +263 |
+| ff, 105 C, 1.98 V | 23 | 4.375 | 0.547 | 4.923 | 0.61 | -750, +262 |
+
+The rows are an off current of at most 1 uA at tt and 10 uA at every corner, and a wake of at most 2 us at the four corners of the specification, with 1 us at tt as a stretch row. All are met. The core off current is still falling at 100 us (by 7 % over the last 10 us at tt, under 0.1 % at the hot fast corners), so the figures are upper bounds for a longer sleep. V(ibias) stays within 0.01 uV of vss while en is low, the reference carries 2 fA, and every tester pin under 0.01 nA.
+
+With `-j 2` and other runs sharing the machine each corner took 3.5 to 4.2 minutes on the extracted core (12 minutes for the six), and 45 s at tt on the schematic alone, against a budget of about 60 s. The time goes into the 20 bursts.
 
 ## Open points
 
