@@ -13,3 +13,7 @@ The behavioural source ties its current to V(ibias), which the reference diode h
 ## Gain read in the bursts
 
 With ngspice's default trtol the bursts held about 8 time points a period, and the settled gain read 18.61 dB against 19.28 dB from the ac bench (tt, schematic). With `trtol=2` it reads 19.11 dB for about the same run time, because the bursts were also thinned from every 50 ns to every 100 ns. The wake is taken against the bench's own settled gain, so the remaining 0.17 dB is common to every read.
+
+## Bursts jumped by long steps
+
+To afford a 100 us sleep the bench lets steps grow to 1 us while nothing moves. On the extracted core at tt three bursts then came out with gains of 63 to 127 dB: the steps went from one corner of a pulse to the next and met the sine at points where it was near zero, so the time-step control never saw the tone. The burst envelope is now a PWL with a vertex every 0.1 ns on its flat top, which forces steps inside every burst, and the post script fails when the tone at the pad in any burst is under a tenth of the others. While M1 wakes the pad amplitude legitimately falls to about half (0.0042 against 0.0089 V at ss_cold), so the limit is not tighter.
