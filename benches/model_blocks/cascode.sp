@@ -5,7 +5,6 @@ Vdd vdd 0 dc {bias_vdd} ac 0
 Vb1 vb1 0 {bias_va}
 Vcas vcas 0 {bias_vcas}
 
-* pin vss_rf; lna_cascode's coming vss pin goes after it
 Xblock g1 src out1 vb1 vcas vdd 0 lna_cascode
 
 * DC PATH OF SRC

@@ -10,7 +10,7 @@ Rdrive drive out1 {bias_rl} noisy=0
 .include block_stage2_steps.inc
 
 * stage 2's signal current returns through the board's vss and vss_rf bond wires, as in the macro
-Xblock out1 mix vbp vdd vss vss_rf lna_stage2
+Xblock out1 mix vbp vdd vss vss_rf 0 lna_stage2
 Lbond_vss vss 0 0.5n
 Lbond_vss_rf vss_rf 0 0.5n
 
