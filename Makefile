@@ -142,7 +142,7 @@ flow:
 # FIGURES takes figure names or the groups run (the sign-off run's benches) and
 # records (the model records); a figure whose input is missing fails.
 RECORDS ?= build/records
-FIGURES ?= run records
+FIGURES ?= run records power
 figures:
 	$(PYTHON) doc/datasheet_figures.py --run $(RUN) --records $(RECORDS) --out doc/datasheet --only $(FIGURES)
 

@@ -26,7 +26,7 @@ from PIL import Image
 
 import rf
 from benches import figures as bench_figures
-from benches import p1db_post, steps, testmode_post
+from benches import p1db_post, power_post, steps, testmode_post
 from benches.runlog import printed_figures
 from rf import MeasurementError
 from rf.sweep import ascending
@@ -35,7 +35,8 @@ CONFIG = ROOT / "signoff/lna.toml"
 CALIBRATION = ROOT / testmode_post.CALIBRATION
 RUN_FIGURES = ("s11_gain", "nf", "p1db", "trim", "testmode")
 RECORD_FIGURES = ("two_tone", "trim_sweep")
-GROUPS = {"run": RUN_FIGURES, "records": RECORD_FIGURES}
+POWER_FIGURES = ("wake",)
+GROUPS = {"run": RUN_FIGURES, "records": RECORD_FIGURES, "power": POWER_FIGURES}
 
 DPI = 120
 PRINTED_TOLERANCE = 2e-3        # the post logs print three decimals
@@ -478,6 +479,35 @@ def draw_testmode(run, corners, rows, out):
                                          "the calibration taken at tt. " + EXTRACTED)
 
 
+def draw_wake(run, corners, rows, out):
+    """Gain of each burst and M1's bias after en rises, from the power configuration's runs."""
+    figure, (gain_axis, bias_axis) = plt.subplots(2, 1, figsize=(6.4, 6.2), sharex=True)
+    for corner in corners:
+        folder = bench_folder(run, "power", corner.name)
+        time, vectors = rf.read_wrdata(folder / "power.txt", required=("v(rf_in)", "v(mix)", "v(xdut.va)"))
+        times, gains = power_post.burst_gains(time, vectors["v(rf_in)"], vectors["v(mix)"],
+                                              power_post.BURST_STARTS_S, power_post.BURST_S, power_post.READ_S)
+        wake, settled = power_post.wake_time(times, gains, power_post.RISE_S)
+        after = 1e6 * (times - power_post.RISE_S)
+        gain_axis.plot(after, gains - settled, "o-", color=corner.colour, markersize=3, linewidth=0.8,
+                       label=f"{corner.label}, {1e6 * wake:.2f} us")
+        shown = (time > power_post.RISE_S - 0.2e-6) & (time < power_post.BURST_STARTS_S[-1] + 0.1e-6)
+        bias_axis.plot(1e6 * (time[shown] - power_post.RISE_S), 1e3 * vectors["v(xdut.va)"][shown],
+                       color=corner.colour, linewidth=0.8)
+    tolerance = power_post.TOLERANCE_DB
+    gain_axis.axhspan(-tolerance, tolerance, color=BAND_COLOUR, zorder=0, label=f"within {tolerance:g} dB")
+    gain_axis.set_ylim(-4 * tolerance, 2 * tolerance)
+    gain_axis.set_ylabel("gain less settled gain (dB)")
+    gain_axis.set_title("Wake from en rising, code held", fontsize=10)
+    gain_axis.legend(fontsize=7, loc="lower right")
+    bias_axis.set_ylabel("va, M1's bias (mV)")
+    bias_axis.set_xlabel("time after en rises (us)")
+    for axis in (gain_axis, bias_axis):
+        axis.grid(True, color="0.85", linewidth=0.6)
+    return save(figure, out, "wake", "power bench of signoff/power.toml; gain of -30 dBm bursts at 2.45 GHz after "
+                                     "100 us with en low. " + EXTRACTED)
+
+
 def draw_two_tone(records, corners, rows, out):
     figure, axes = plt.subplots(2, math.ceil(len(corners) / 2), figsize=(7.6, 6.4), sharex=True, sharey=True,
                                 squeeze=False)
@@ -530,7 +560,7 @@ def draw_trim_sweep(records, corners, rows, out):
 
 
 DRAW = {"s11_gain": draw_s11_gain, "nf": draw_nf, "p1db": draw_p1db, "trim": draw_trim, "testmode": draw_testmode,
-        "two_tone": draw_two_tone, "trim_sweep": draw_trim_sweep}
+        "two_tone": draw_two_tone, "trim_sweep": draw_trim_sweep, "wake": draw_wake}
 
 
 def selected(names):
@@ -548,6 +578,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet figures from a sign-off run and the model records.")
     parser.add_argument("--run", type=Path, default=Path("build/signoff/lna"), help="sign-off run folder")
     parser.add_argument("--records", type=Path, default=Path("build/records"), help="model records folder")
+    parser.add_argument("--power-run", type=Path, default=Path("build/signoff/power"),
+                        help="sign-off run folder of signoff/power.toml")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet"))
     parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration with the limits")
     parser.add_argument("--only", nargs="+", default=["run", "records"], metavar="FIGURE",
@@ -558,7 +590,8 @@ def main(argv=None):
         corners, rows = read_config(args.config)
         args.out.mkdir(parents=True, exist_ok=True)
         for name in figures:
-            source = args.records if name in RECORD_FIGURES else args.run
+            source = (args.records if name in RECORD_FIGURES else args.power_run if name in POWER_FIGURES
+                      else args.run)
             path = DRAW[name](source, corners, rows, args.out)
             print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
     except MeasurementError as error:
