@@ -50,7 +50,7 @@ XCgnd gx vss sky130_fd_pr__cap_mim_m3_1 w=17.5 l=27.7
 XRgnd gx vss_rf sky130_fd_pr__res_generic_po w=4 l=8.3
 
 * OUTPUT
-* 10 pF loses under 0.2 dB into the 140 - j65 ohm of the switch pair
+* 10 pF loses under 0.2 dB into the switch pair, 285 - j75 ohm at 2.45 GHz in the model bench's load run
 * Six units of 28.95 um hold the 10.19 pF of the four 35.5 um plates drawn before
 XCo1 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
 XCo2 d3 mix sky130_fd_pr__cap_mim_m3_1 w=28.95 l=28.95
