@@ -20,6 +20,7 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match,
  bias (own branch) --> comparator (va, vb, cmp_en) --> cmp
  trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done, cmp_en
  test_en --> detector: pad, mix and idle followers, three gain-41 amplifiers --> det_in, det, det_ref
+ en --> bias (ibias clamp, vbn, vcas and vbp off, stage 2 header off, test_en gated), sar_trim (search ended, code kept)
 ```
 
 ## Results
@@ -64,11 +65,12 @@ The datasheet (`doc/datasheet.md`) gives every row with the extracted, schematic
 | vdd | supply | 1.62 to 1.98 V |
 | vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
 | vss | ground | stage 2, bias, comparator, detector and logic |
-| ibias | analog in | 20 uA reference current |
-| trim_clk | digital in | trim clock, 1 to 10 MHz |
+| ibias | analog in | 20 uA reference current; off while en is low, when the macro clamps ibias to vss |
+| trim_clk | digital in | trim clock, 1 to 10 MHz; stopped by the chip while en is low |
 | rst_n | digital in | active-low reset; code 10000 after reset |
 | trim_start | digital in | a rising edge, held two clocks, starts a search |
-| test_en | digital in | high turns the detector on |
+| en | digital in | high powers the analog core; low turns every branch off while the controller keeps the code |
+| test_en | digital in | high turns the detector on; ignored while en is low |
 | trim_code[4:0], trim_done | digital out | result of the last search |
 | det, det_in, det_ref | analog out | amplified mix and pad readings and the idle follower; held at vss when test_en is low |
 
@@ -76,7 +78,11 @@ The board coils are L1 = 2.70 nH, L2 = 2.57 nH and Ls = 0.90 nH at Q = 30, writt
 
 ## Test mode
 
-With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, each after the detector has settled, and takes the two changes. Each follower feeds an amplifier of gain 41 set by unit resistors, so the changes are several millivolts and a 0.1 mV meter reads them. The gain is 10 log10 of the ratio of the det change to the det_in change plus the offset in `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt and `make test` makes again and compares. The testmode bench rounds every reading to 0.1 mV, prints the detector's time constant from the source step, and reads in two windows after at least five time constants.
+With test_en high the tester reads det - det_ref and det_in - det_ref with the CW source off and then at -30 dBm, and takes the two changes. Each follower feeds an amplifier of gain 41 set by unit resistors, so the changes are several millivolts and a 0.1 mV meter reads them. The gain is 10 log10 of the ratio of the det change to the det_in change plus the offset in `benches/testmode_calibration.txt`, which `make calibrate` writes from one testmode run at tt and `make test` makes again and compares. The detector's own flicker noise is not small against the changes, so the tester averages 130 off/on pairs of 1 ms readings with one meter, 0.78 s in all, starting 20 us after test_en rises. The testmode bench rounds every reading to 0.1 mV, reads in two windows after at least five time constants, and weighs `.noise` spectra of both differences with that procedure (`rf/meter.py`) to print the read's systematic error plus 3 sigma, held at 2 dB by the row `test_read` (datasheet, Test mode).
+
+## Power-down
+
+With en low the bias block cuts the reference diode from ibias and clamps ibias to vss, pulls vbn and vcas to vss and vbp to vdd, and opens a standard-Vt pfet header above stage 2's M4, which alone would leak about 10 uA at ff and 105 C. The controller keeps trim_code and trim_done; en low ends a search at once, as a reset would, and trim_start is ignored. After en rises the gain is back within 0.5 dB with the code held. The power bench (`signoff/power.toml`, kind models, with the four corners and ff at 105 C at 1.62 and 1.98 V) takes the off current as the mean from 89 to 99 us after en falls, adds the controller's leakage from the kit's Liberty files, and times the wake with -30 dBm bursts.
 
 ## Running it
 
@@ -90,7 +96,7 @@ The tests, which build everything from source (tables, match, DAC array, input s
 
     make test
 
-The `model` bench runs the transistors at each corner (ac sweep, `.noise`, an eight-step compression sweep, and gain and core current at every trim code), fits the Verilog-A model to them, runs the model, and prints its figures and errors beside the transistors'. The fit sets the model's gain at 2.45 GHz, so the band edges, S11, NF, IP1dB and the sweep against code are what test it (`doc/notes/model-openvaf-charges.md`, `doc/notes/model-code-law.md`).
+The `model` bench builds the Verilog-A model from runs of each block alone at the corner's trimmed bias (lna_match's admittances, lna_cascode's admittances and noise at every code's va, lna_stage2 into the mixer with its compression, the DAC into the replica), runs the assembled model, and prints its gain at 2.45 GHz against the macro's ac gain for the row `model_agreement`, with its other figures beside the transistors'. Nothing in the model is solved against the macro's gain (`doc/notes/model-block-built.md`). A card fitted to the whole macro is written beside it for receiver teams and named as fitted.
 
 Records and results for a receiver team read the folder of a finished sign-off run (`RUN`, by default `build/signoff/lna`):
 
@@ -100,10 +106,13 @@ Records and results for a receiver team read the folder of a finished sign-off r
 | `make model-iip3 RECORD_JOBS=4` | two-tone products and IIP3 of the model at every corner (`build/records/iip3_<corner>.csv`), about 10 minutes a corner |
 | `make records` | both records |
 | `make touchstone` | S-parameters of the extracted macro at every corner (`build/touchstone/lna_<corner>.s2p`) |
-| `make model-table` | the fitted model parameters at every corner, as a Markdown table |
-| `make figures` | the datasheet's curves (`doc/datasheet/*.png`) from the run and the records |
+| `make model-table` | the model parameters at every corner, as a Markdown table |
+| `make transistor-iip3` | two tones on the extracted macro at tt (`build/records`), about 15 minutes |
+| `make bond-sweep RECORD_JOBS=2` | the ac and noise rows at every corner with 0.5 to 1.0 nH on the three bond wires |
+| `make match-table` | the match's drawn and extracted capacitances against its J-parameter targets |
+| `make figures` | the datasheet's curves (`doc/datasheet/*.png`) from the run, the records and the power run (`build/signoff/power`) |
 
-The drawn cells each have a configuration of kind analog (`signoff/lna_match.toml`, `lna_cascode.toml`, `lna_stage2.toml`, `trim_dac.toml`, `trim_replica.toml`) with Magic and KLayout DRC, netgen LVS and one row on the block alone.
+The drawn cells each have a configuration of kind analog (`signoff/lna_match.toml`, `lna_cascode.toml`, `lna_stage2.toml`, `trim_dac.toml`, `trim_replica.toml`) with Magic and KLayout DRC, netgen LVS and one row on the block alone. `signoff/power.toml` holds the power-down rows at their own corners, so that no other row runs at ff and 105 C.
 
 ## Layout of the repository
 
