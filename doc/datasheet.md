@@ -37,6 +37,7 @@ Figures from the sign-off run on the drawn and extracted core (see [Where the fi
  bias (own branch) --> comparator (va, vb, cmp_en) --> cmp
  trim_clk, rst_n, trim_start, cmp --> sar_trim (SystemVerilog) --> trim_code[4:0], trim_done, cmp_en
  test_en --> detector: pad, mix and idle followers, three gain-41 amplifiers --> det_in, det, det_ref
+ en --> bias (ibias clamp, vbn, vcas and vbp off, stage 2 header off, test_en gated), sar_trim (search ended, code kept)
 ```
 
 C23 and M1's gate capacitance form the third inverter, and the real part omega_T Ls of the degenerated gate is the filter's load. The trim sets the first stage's current so that gm of the replica M_A equals about 2(1 - 1/sqrt(16))/R_S, with R_S of the same res_generic_po as R_L, so gm1 R_L and omega_T Ls stay put while the current moves.
@@ -52,11 +53,12 @@ C23 and M1's gate capacitance form the third inverter, and the real part omega_T
 | vdd | supply | 1.62 to 1.98 V |
 | vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk, bonded beside the coil grounds; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
 | vss | ground | stage 2, bias, comparator, detector and logic |
-| ibias | analog in | 20 uA reference current into a diode-connected nfet |
+| ibias | analog in | 20 uA reference current into a diode-connected nfet; off while en is low, when the macro clamps ibias to vss |
 | trim_clk | digital in | trim clock, 1 to 10 MHz |
 | rst_n | digital in | active-low reset; code 10000 after reset |
 | trim_start | digital in | asynchronous; a rising edge held for at least two trim_clk periods starts a search |
-| test_en | digital in | high turns the detector on |
+| en | digital in | high powers the analog core; low turns every branch off, ends a search and keeps trim_code and trim_done; the chip stops trim_clk and its reference while en is low |
+| test_en | digital in | high turns the detector on; ignored while en is low |
 | trim_code[4:0] | digital out | code of the last search |
 | trim_done | digital out | high once a search has ended, until the next start or reset |
 | det, det_in, det_ref | analog out | amplified mix reading, amplified pad reading and the idle reference; held at vss when test_en is low |
