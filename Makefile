@@ -26,6 +26,7 @@ match-table: layout
 
 steps:
 	$(PYTHON) benches/steps.py
+	$(PYTHON) benches/power_bursts.py
 
 # Every ngspice run of signoff/lna.toml loads the compiled model.
 model: build/model/lna.osdi
@@ -38,7 +39,7 @@ build/model/lna.osdi: model/lna.va
 # their generators give now.
 check-generated: tables match dac steps
 	git diff --exit-code -- sizing/tables circuit/lna_match.sp benches/fixtures/coils.inc circuit/trim_dac.sp \
-		benches/fixtures/steps.sp
+		benches/fixtures/steps.sp benches/fixtures/power_bursts.inc
 
 # The test-mode calibration is made again from one testmode run at tt into
 # build/ and compared with the committed table. Alone, the target runs the bench;

@@ -44,11 +44,9 @@ Cdet_ref det_ref 0 10p
 * -30 DBM BURSTS AFTER EN RISES
 * 4.5 ns of tone every 100 ns for 1.6 us, then every 400 ns to 3.2 us, so the
 * gain is read through the wake without stepping the whole wake at the RF step.
-* The envelope has a vertex every 0.1 ns on its flat top: with only the
+* The envelope has a vertex every 0.1 ns on each flat top: with only the
 * corners of a pulse as breakpoints, steps of a microsecond jumped whole bursts.
-Vdense dense 0 pwl(0 0 0.5n 1 0.6n 1 0.7n 1 0.8n 1 0.9n 1 1.0n 1 1.1n 1 1.2n 1 1.3n 1 1.4n 1 1.5n 1 1.6n 1 1.7n 1 1.8n 1 1.9n 1 2.0n 1 2.1n 1 2.2n 1 2.3n 1 2.4n 1 2.5n 1 2.6n 1 2.7n 1 2.8n 1 2.9n 1 3.0n 1 3.1n 1 3.2n 1 3.3n 1 3.4n 1 3.5n 1 3.6n 1 3.7n 1 3.8n 1 3.9n 1 4.0n 1 4.1n 1 4.2n 1 4.3n 1 4.4n 1 4.5n 1 5n 0 100n 0) r=0 td={t_rise}
-Vsparse sparse 0 pwl(0 0 0.5n 1 0.6n 1 0.7n 1 0.8n 1 0.9n 1 1.0n 1 1.1n 1 1.2n 1 1.3n 1 1.4n 1 1.5n 1 1.6n 1 1.7n 1 1.8n 1 1.9n 1 2.0n 1 2.1n 1 2.2n 1 2.3n 1 2.4n 1 2.5n 1 2.6n 1 2.7n 1 2.8n 1 2.9n 1 3.0n 1 3.1n 1 3.2n 1 3.3n 1 3.4n 1 3.5n 1 3.6n 1 3.7n 1 3.8n 1 3.9n 1 4.0n 1 4.1n 1 4.2n 1 4.3n 1 4.4n 1 4.5n 1 5n 0 400n 0) r=0 td={t_rise+2u}
-Bburst burst 0 v = time < {t_rise+1.65u} ? v(dense) : (time > {t_rise+1.95u} ? v(sparse) : 0)
+.include benches/fixtures/power_bursts.inc
 Bport port1 0 v = 0.02 * v(burst) * sin(2 * pi * 2.45e9 * (time - {t_rise}))
 Rport1 port1 rf_in 50
 

@@ -225,3 +225,20 @@ def test_figures_read_from_the_log():
     assert read_figures(log)["core_off_ua"] == 0.25
     with pytest.raises(MeasurementError):
         read_figures(log.replace("core_off_ua", "core_on_ua"))
+
+
+def test_burst_vertices_cover_every_burst():
+    from benches import power_bursts, power_post
+    points = power_bursts.vertices()
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    for start in power_post.BURST_STARTS_S:
+        top = [level for time, level in points if start + 0.5e-9 - 1e-15 <= time <= start + 4.5e-9 + 1e-15]
+        assert len(top) == 41 and set(top) == {1.0}
+    assert sum(1 for _, level in points if level == 1.0) == 41 * len(power_post.BURST_STARTS_S)
+
+
+def test_burst_fixture_is_what_its_generator_writes(tmp_path):
+    from benches import power_bursts
+    power_bursts.write(tmp_path / "bursts.inc")
+    assert (tmp_path / "bursts.inc").read_text() == power_bursts.FIXTURE.read_text()
