@@ -25,32 +25,39 @@ The circuit is hand-written SPICE on the sky130 kit under `PDK_ROOT`. The match,
 
 ## Results
 
-The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The figures below come from one whole `make test` on a clean clone of 8db8e96 (the sign-off `signoff run signoff/lna.toml`), on the drawn core as extracted by Magic, with the bias, comparator and detector as schematics with wire estimates. `signoff` labels the macro's rows "on the schematic" because `signoff/lna.toml` is of kind models; the netlists it simulated for the five drawn cells were the extracted ones (`build/signoff/lna/netlists/`). The printed table of `make test` is the record.
+The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C). The figures below come from one whole `.ci/run` on a clean clone of e9ac0d2 (the sign-offs `signoff run signoff/lna.toml` and `signoff run signoff/power.toml`), on the drawn core as extracted by Magic, with the bias, comparator and detector as schematics with wire estimates. `signoff` labels the macro's rows "on the schematic" because both configurations are of kind models; the netlists it simulated for the five drawn cells were the extracted ones (`build/signoff/lna/netlists/`). The printed tables of that run are the record.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -19.2 | -17.3 | -15.4 | -17.1 |
-| gain at 2.45 GHz (dB) | at least 13 | 17.8 | 18.2 | 18.7 | 17.4 |
-| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.9 | 16.0 | 16.3 | 16.0 |
-| NF at 2.45 GHz (dB) | at most 5.0 | 3.10 | 4.01 | 2.78 | 2.43 |
-| mu, 0.1 to 10 GHz | above 1 | 1.36 | 1.29 | 1.33 | 1.50 |
-| IP1dB (dBm) | at least -22 | -19.4 | -20.7 | -20.3 | -19.5 |
-| test-mode gain error (dB) | at most 2 | 0.02 | 0.44 | 0.21 | 0.32 |
-| smallest test-mode change (mV) | at least 3 | 4.9 | 4.1 | 5.1 | 4.6 |
-| test-mode ratio drift between windows (dB) | at most 0.05 | 0.006 | 0.010 | 0.011 | 0.003 |
-| detector time constant (ns); windows open after (time constants) | at least 5 | 43; 8.1 | 58; 6.0 | 41; 8.5 | 34; 10.3 |
-| supply current (mA), test mode; normal mode | at most 12 | 10.13; 8.92 | | | |
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -18.2 | -16.2 | -14.5 | -15.5 |
+| gain at 2.45 GHz (dB) | at least 13 | 17.87 | 18.26 | 18.88 | 17.48 |
+| gain at 2.2 and 2.7 GHz (dB) | at least 10 | 16.02 | 16.08 | 16.37 | 16.14 |
+| NF at 2.45 GHz (dB) | at most 5.0 | 3.08 | 4.00 | 2.77 | 2.41 |
+| mu, 0.1 to 10 GHz | above 1 | 1.35 | 1.29 | 1.32 | 1.49 |
+| IP1dB (dBm) | at least -22 | -19.4 | -20.6 | -20.2 | -19.5 |
+| test-mode gain error (dB) | at most 2 | 0.01 | 0.70 | 0.39 | 0.21 |
+| test-mode read, error plus 3 sigma of the detector's noise (dB) | at most 2 | 0.52 | 1.29 | 0.84 | 0.78 |
+| smallest test-mode change (mV) | at least 3 | 4.6 | 3.7 | 4.6 | 4.2 |
+| test-mode ratio drift between windows (dB) | at most 0.05 | 0.008 | 0.012 | 0.014 | 0.004 |
+| detector windows open after (time constants) | at least 5 | 8.5 | 6.0 | 8.8 | 10.6 |
+| test_en raised at the final code plus one: late cmp edges; core settling (ns) | 0; at most 400 | 0; 1.7 | 0; 1.6 | 0; 1.7 | 0; 2.2 |
+| supply current (mA), test mode; normal mode | at most 12 | 10.15; 8.94 | | | |
 | trim code | 3 to 28 | 16 | 15 | 11 | 15 |
-| core current after trim (mA) | reported | 4.21 | 4.37 | 2.86 | 3.60 |
-| vbp (V) | printed | 0.97 | 0.79 | 0.65 | 1.17 |
-| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 159 |
+| settling of va - vb after a code step (ns) | at most 400 | 147 | 175 | 65 | 161 |
+| core current settling to 0.1 LSB after a code step (ns) | printed | 544 | 753 | 650 | 473 |
+| time constant of M1's gate (ns) | at most 320 | 233 | 310 | 278 | 197 |
 | cmp edges later than 400 ns after the step | 0 | 0 | 0 | 0 | 0 |
-| code held from the other end of the range: S11 (dB), NF (dB), IP1dB (dBm) | -8, 5.0, -22 | -17.4, 2.52, -19.8 | -16.0, 2.59, -20.9 | -15.5, 4.24, -19.4 | -18.3, 3.82, -17.4 |
-| whole macro with the controller: code, gain (dB), drift between windows (dB) | search code, 13, 0.05 | 16, 17.68, 0.005 | 15, 17.98, 0.003 | 11, 18.58, 0.003 | 15, 17.32, 0.0003 |
+| code held from the other end of the range: S11 (dB), NF (dB), IP1dB (dBm) | -8, 5.0, -22 | -16.3, 2.51, -19.7 | -15.3, 2.58, -20.8 | -14.7, 4.23, -19.4 | -18.1, 3.81, -17.5 |
+| whole macro with the controller: code, gain (dB), drift between windows (dB) | search code, 13, 0.05 | 16, 17.75, 0.0015 | 15, 18.11, 0.0021 | 11, 18.76, 0.0028 | 15, 17.41, 0.0005 |
+| model built from its blocks: gain error (dB) | at most 1 | 0.48 | 0.58 | 0.78 | 0.79 |
+| supply current with en low (uA), controller's leakage included | at most 1 at tt, 10 | 0.013 | 0.44 | 0.005 | 0.008 |
+| the same at ff, 105 C, 1.62 V and 1.98 V (uA) | at most 10 | 2.93; 4.92 | | | |
+| wake from en rising to gain within 0.5 dB, code held (us) | at most 2 (1 at tt, stretch) | 0.90 | 1.40 | 1.11 | 0.71 |
+| mix DC step at en falling; rising (mV) | printed | -798; 489 | -819; 489 | -841; 476 | -763; 406 |
 
-Over the 10 mismatch samples at tt the gain runs from 17.65 to 17.94 dB, the code from 15 to 17 (sigma 0.70 LSB), and the test-mode error stays at 0.17 dB or less. The margin rows of the first-cut review: gain at tt 17.8 dB (17 to 18, met), NF at most 4.01 dB and held NF at most 4.24 dB (4.5, met), IP1dB -19.4 to -20.7 dBm against -19 dBm (missed at every corner; printed as a stretch row).
+Over the 10 mismatch samples at tt the gain runs from 17.71 to 18.13 dB, the code from 16 to 18 (sigma 0.67 LSB), the test-mode error stays at 0.23 dB or less and the read's error plus 3 sigma at 0.74 dB or less; at ss_cold the least room of the detector's pins to either rail is 316 mV (row 200 mV). At ss_hot the trim bench's samples give codes 15 to 17. The margin rows of the reviews: gain at tt 17.87 dB (17 to 18, met), NF at most 4.00 dB and held NF at most 4.23 dB (4.5, met), NF 4.001 dB at ss_hot against the 4.0 dB stretch row at every corner (missed by 0.001 dB), IP1dB -19.4 to -20.6 dBm against -19 dBm (missed at every corner; printed as a stretch row).
 
-The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, -30 dBm at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, and shows no cmp edge after it. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.19 and 0.64 ns with the hot slow library (ss_100C_1v60), 8.89 and 0.65 ns with the cold slow one (ss_n40C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone took 41 minutes (2459 s) on 8 cores, and a run of 5f0c82d (same circuits and benches) 33 minutes (1977 s), against the 30-minute aim. The same benches ran 1.3 to 1.8 times longer than in the whole run of 1478e7c, which took 29 minutes (the p1db bench at tt took 139 s alone against 105 s under full load then), and the model bench's code sweep and its fault add about 3 minutes of work. Before the detector's redesign the run took 62 to 69 minutes (`doc/notes/detector-settling.md`).
+The whole-macro bench (`system`: supply ramp with no operating point, controller in d_cosim, trim search at 10 MHz, two -30 dBm bursts at 2.45 GHz) finds the operating-point search's code at every corner, raises trim_done at 6.35 us, shows no cmp edge after it, and reads the gain 1.65 and 2.0 us after trim_done. The controller's flow is routed with no violation; with the 5 % derate its setup and hold slack are 9.20 and 0.64 ns with the hot slow library (ss_100C_1v60) and 9.66 and 0.16 ns with the fast one (ff_n40C_1v95). That whole `.ci/run` on a clean clone, with `make system` run first beside the tests, took 44 minutes (2640 s) on 8 cores, against the 30-minute aim; the sign-off of `signoff/lna.toml` alone took 2522 s, with testmode (14 runs, 7794 core-seconds) and system (4 runs of up to 990 s) the largest.
 
 The datasheet (`doc/datasheet.md`) gives every row with the extracted, schematic and model figures side by side, the main curves, the trim and test-mode procedures, the model's parameters and records (trim-code sweep and two-tone IIP3), the Touchstone files and the corner crossings.
 

@@ -9,15 +9,18 @@ Figures from the sign-off run on the drawn and extracted core (see [Where the fi
 | parameter | typical (tt) | worst of four corners | limit |
 |---|---|---|---|
 | band | 2.2 to 2.7 GHz | | |
-| voltage gain, pad to mixer, 2.45 GHz | 17.8 dB | 17.4 dB | at least 13 dB |
-| gain at 2.2 and 2.7 GHz | 15.9 dB | 15.9 dB | at least 10 dB |
-| S11, 2.2 to 2.7 GHz | -19.2 dB | -15.4 dB | at most -8 dB |
-| noise figure, 2.45 GHz | 3.10 dB | 4.01 dB | at most 5.0 dB |
-| input P1dB | -19.4 dBm | -20.7 dBm | at least -22 dBm |
-| input IP3, two tones 1 MHz apart (model) | -10.9 dBm | -11.9 dBm | |
-| stability factor mu, 0.1 to 10 GHz | 1.36 | 1.29 | above 1 |
-| supply current, normal / test mode | 8.92 / 10.13 mA | | at most 12 mA |
-| test-mode gain error | 0.02 dB | 0.44 dB | at most 2 dB |
+| voltage gain, pad to mixer, 2.45 GHz | 17.87 dB | 17.48 dB | at least 13 dB |
+| gain at 2.2 and 2.7 GHz | 16.02 dB | 16.02 dB | at least 10 dB |
+| S11, 2.2 to 2.7 GHz | -18.2 dB | -14.5 dB | at most -8 dB |
+| noise figure, 2.45 GHz | 3.08 dB | 4.00 dB | at most 5.0 dB |
+| input P1dB | -19.4 dBm | -20.6 dBm | at least -22 dBm |
+| input IP3, two tones 1 MHz apart (transistors, tt only) | -9.5 dBm | | |
+| stability factor mu, 0.1 to 10 GHz | 1.35 | 1.29 | above 1 |
+| supply current, normal / test mode | 8.94 / 10.15 mA | | at most 12 mA |
+| supply current with en low (ff, 105 C: 4.92 uA at 1.98 V) | 0.013 uA | 0.44 uA | at most 1 uA at tt, 10 uA |
+| wake from en rising to gain within 0.5 dB, code held | 0.90 us | 1.40 us | at most 2 us |
+| test-mode gain error | 0.01 dB | 0.70 dB | at most 2 dB |
+| test-mode read, error plus 3 sigma of its noise | 0.52 dB | 1.29 dB | at most 2 dB |
 | supply | 1.80 V | 1.62 to 1.98 V | |
 | temperature | 27 C | -40 to 105 C | |
 
@@ -97,33 +100,39 @@ The rows of the specification at the four corners, on the extracted core with th
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -19.2 | -17.3 | -15.4 | -17.1 |
-| gain, pad to mix, 2.45 GHz (dB) | at least 13 | 17.81 | 18.17 | 18.72 | 17.42 |
-| gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 15.91 | 16.02 | 16.32 | 15.99 |
-| NF at 2.45 GHz (dB) | at most 5 | 3.10 | 4.01 | 2.78 | 2.43 |
-| input P1dB at 2.45 GHz (dBm) | at least -22 | -19.4 | -20.7 | -20.3 | -19.5 |
-| mu, least from 0.1 to 10 GHz | at least 1 | 1.36 | 1.29 | 1.33 | 1.50 |
-| test mode: gain error (dB) | at most 2 | 0.02 | 0.44 | 0.21 | 0.32 |
-| supply current, test mode (mA) | at most 12 | 10.13 |  |  |  |
-| whole macro with controller, gain (dB) | at least 15 | 17.68 |  |  |  |
-| whole macro with controller, gain (dB) | at least 13 | 17.68 | 17.98 | 18.58 | 17.32 |
-| model: gain error against the transistors (dB) | at most 1 | 0.006 | 0.007 | 0.008 | 0.006 |
-| code held: S11 (dB) | at most -8 | -17.4 | -16.0 | -15.5 | -18.3 |
-| code held: gain (dB) | at least 13 | 17.81 | 19.13 | 18.34 | 16.52 |
-| code held: gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.84 | 17.25 | 15.76 | 14.30 |
-| code held: NF (dB) | at most 5 | 2.52 | 2.59 | 4.24 | 3.82 |
-| code held: input P1dB (dBm) | at least -22 | -19.8 | -20.9 | -19.4 | -17.4 |
-| test mode: smaller change at -30 dBm (mV) | at least 3 | 4.9 | 4.1 | 5.1 | 4.6 |
-| test mode: first window after (time constants) | at least 5 | 8.1 | 6.0 | 8.5 | 10.3 |
-| test mode: gap between windows (time constants) | at least 1 | 2.3 | 1.7 | 2.4 | 2.9 |
-| test mode: ratio drift between windows (dB) | at most 0.05 | 0.006 | 0.010 | 0.011 | 0.003 |
-| test mode: overshoot after the source step (%) | at most 25 | 2.4 | 0.7 | 2.0 | 5.0 |
-| model: own gain (dB) | at least 13 | 17.80 | 18.16 | 18.71 | 17.41 |
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -8 | -18.2 | -16.2 | -14.5 | -15.5 |
+| gain, pad to mix, 2.45 GHz (dB) | at least 13 | 17.87 | 18.26 | 18.88 | 17.48 |
+| gain at 2.2 and 2.7 GHz, worse (dB) | at least 10 | 16.02 | 16.08 | 16.37 | 16.14 |
+| NF at 2.45 GHz (dB) | at most 5 | 3.08 | 4.00 | 2.77 | 2.41 |
+| input P1dB at 2.45 GHz (dBm) | at least -22 | -19.4 | -20.6 | -20.2 | -19.5 |
+| mu, least from 0.1 to 10 GHz | at least 1 | 1.35 | 1.29 | 1.32 | 1.49 |
+| test mode: gain error (dB) | at most 2 | 0.01 | 0.70 | 0.39 | 0.21 |
+| supply current, test mode (mA) | at most 12 | 10.15 |  |  |  |
+| whole macro with controller, gain (dB) | at least 15 | 17.75 |  |  |  |
+| whole macro with controller, gain (dB) | at least 13 | 17.75 | 18.11 | 18.76 | 17.41 |
+| model: gain error against the transistors (dB) | at most 1 | 0.481 | 0.581 | 0.775 | 0.792 |
+| code held: S11 (dB) | at most -8 | -16.3 | -15.3 | -14.7 | -18.1 |
+| code held: gain (dB) | at least 13 | 17.92 | 19.29 | 18.40 | 16.50 |
+| code held: gain at 2.2 and 2.7 GHz (dB) | at least 10 | 15.91 | 17.29 | 15.80 | 14.39 |
+| code held: NF (dB) | at most 5 | 2.51 | 2.58 | 4.23 | 3.81 |
+| code held: input P1dB (dBm) | at least -22 | -19.7 | -20.8 | -19.4 | -17.5 |
+| test mode: smaller change at -30 dBm (mV) | at least 3 | 4.6 | 3.7 | 4.6 | 4.2 |
+| test mode: first window after (time constants) | at least 5 | 8.5 | 6.0 | 8.8 | 10.6 |
+| test mode: gap between windows (time constants) | at least 1 | 2.4 | 1.7 | 2.5 | 3.0 |
+| test mode: ratio drift between windows (dB) | at most 0.05 | 0.008 | 0.012 | 0.014 | 0.004 |
+| test mode: overshoot after the source step (%) | at most 25 | 3.4 | 0.8 | 2.7 | 6.4 |
+| test-mode gain error plus 3 sigma of the detector's noise on a read of 130 averaged off/on pairs (dB) | at most 2 | 0.52 | 1.29 | 0.84 | 0.78 |
+| cmp edges later than 400 ns after test_en rises, at the final code plus one with the comparator on | at most 0 | 0.00 | 0.00 | 0.00 | 0.00 |
+| settling of the core current to 0.1 LSB after test_en rises (ns) | at most 400 | 1.67 | 1.63 | 1.65 | 2.21 |
+| model: own gain (dB) | at least 13 | 17.39 | 17.67 | 18.10 | 16.68 |
 | trim code | at least 3 and at most 28 | 16 | 15 | 11 | 15 |
-| settling of va - vb after a code step (ns) | at most 400 | 141 | 173 | 65 | 159 |
+| settling of va - vb after a code step (ns) | at most 400 | 147 | 175 | 65 | 161 |
+| time constant of M1's gate after a step to the final code; the system bench's gain windows open five of 320 ns after trim_done (ns) | at most 320 | 233.33 | 310.31 | 278.23 | 197.18 |
 | cmp edges later than 400 ns after a code step | at most 0 | 0 | 0 | 0 | 0 |
 | whole macro, cmp edges after trim_done | at most 0 | 0 | 0 | 0 | 0 |
-| whole macro, gain drift between windows (dB) | at most 0.05 | 0.0046 | 0.0034 | 0.0033 | 0.0003 |
+| whole macro, gain drift between windows (dB) | at most 0.05 | 0.0015 | 0.0021 | 0.0028 | 0.0005 |
+| first gain window after trim_done, in time constants of M1's gate at the step bench's bound of 320 ns | at least 5 | 5.15 | 5.15 | 5.15 | 5.15 |
+| time between the two gain windows, in time constants of M1's gate at 320 ns | at least 1 | 1.09 | 1.09 | 1.09 | 1.09 |
 
 ### Over mismatch
 
@@ -131,18 +140,21 @@ Ten fixed-seed mismatch samples a corner, with the trim search run on each sampl
 
 | row | limit | corner | samples | least | greatest |
 |---|---|---|---|---|---|
-| gain at 2.45 GHz (dB) | at least 13 | tt | 10 | 17.71 | 17.93 |
-| test-mode gain error (dB) | at most 2 | tt | 10 | 0.00 | 0.18 |
-| first-stage current after trim (mA) | reported | tt | 10 | 4.00 | 4.69 |
-| first-stage current after trim (mA) | reported | ss_hot | 10 | 4.18 | 4.82 |
-| first-stage current after trim (mA) | reported | ss_cold | 10 | 2.67 | 3.29 |
-| first-stage current after trim (mA) | reported | ff_cold | 10 | 3.39 | 4.05 |
-| first-stage current at code 16 (mA) | reported | tt | 10 | 4.00 | 4.53 |
-| first-stage current at code 16 (mA) | reported | ss_hot | 10 | 4.34 | 4.82 |
-| first-stage current at code 16 (mA) | reported | ss_cold | 10 | 3.33 | 3.88 |
-| first-stage current at code 16 (mA) | reported | ff_cold | 10 | 3.50 | 4.05 |
-| trim code | at least 3 and at most 28 | tt | 10 | 15 | 17 |
-| sigma of the trim code (LSB) | at most 1 | tt, sigma of 10 |  | 0.70 | 0.70 |
+| gain at 2.45 GHz (dB) | at least 13 | tt | 10 | 17.71 | 18.13 |
+| test-mode gain error (dB) | at most 2 | tt | 10 | 0.00 | 0.23 |
+| first-stage current after trim (mA) | reported | tt | 10 | 4.15 | 4.81 |
+| first-stage current after trim (mA) | reported | ss_hot | 10 | 4.28 | 4.95 |
+| first-stage current after trim (mA) | reported | ss_cold | 10 | 2.77 | 3.42 |
+| first-stage current after trim (mA) | reported | ff_cold | 10 | 3.56 | 4.31 |
+| first-stage current at code 16 (mA) | reported | tt | 10 | 4.10 | 4.65 |
+| first-stage current at code 16 (mA) | reported | ss_hot | 10 | 4.44 | 4.92 |
+| first-stage current at code 16 (mA) | reported | ss_cold | 10 | 3.44 | 4.01 |
+| first-stage current at code 16 (mA) | reported | ff_cold | 10 | 3.59 | 4.17 |
+| test-mode gain error plus 3 sigma of the detector's noise, over mismatch (dB) | at most 2 | tt | 10 | 0.52 | 0.74 |
+| least room of det, det_in and det_ref to either rail, source off; the output sink's VDSAT is 160 mV at ss_cold, and 40 mV more covers the changes (mV) | at least 200 | ss_cold | 10 | 316.48 | 550.00 |
+| least room of the three pins to vdd, source off; the output source's VDSAT is 350 mV at ss_cold (mV) | at least 400 | ss_cold | 10 | 778.11 | 1217.49 |
+| trim code | at least 3 and at most 28 | tt | 10 | 16 | 18 |
+| sigma of the trim code (LSB) | at most 1 | tt, sigma of 10 |  | 0.67 | 0.67 |
 
 ### Design margins
 
@@ -150,13 +162,14 @@ Stretch rows gate nothing. They are the targets of the design review, printed be
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB) | at most -10 (stretch) | -19.2 |  |  |  |
-| NF at 2.45 GHz (dB) | at most 4 (stretch) | 3.10 |  |  |  |
-| gain at 2.45 GHz, low end of the target (dB) | at least 17 (stretch) | 17.81 |  |  |  |
-| gain at 2.45 GHz, high end of the target (dB) | at most 18 (stretch) | 17.81 |  |  |  |
-| input P1dB, 3 dB inside the limit (dBm) | at least -19 (stretch) | -19.4 | -20.7 | -20.3 | -19.5 |
-| NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 3.10 | 4.01 | 2.78 | 2.43 |
-| code held: NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 2.52 | 2.59 | 4.24 | 3.82 |
+| S11, worst 2.2 to 2.7 GHz (dB) | at most -10 (stretch) | -18.2 |  |  |  |
+| NF at 2.45 GHz (dB) | at most 4 (stretch) | 3.08 |  |  |  |
+| gain at 2.45 GHz, low end of the target (dB) | at least 17 (stretch) | 17.87 |  |  |  |
+| gain at 2.45 GHz, high end of the target (dB) | at most 18 (stretch) | 17.87 |  |  |  |
+| input P1dB, 3 dB inside the limit (dBm) | at least -19 (stretch) | -19.4 | -20.6 | -20.2 | -19.5 |
+| NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 3.08 | 4.00 | 2.77 | 2.41 |
+| NF at 2.45 GHz at every corner against the 4.0 dB that the specification sets as a stretch at typical, extracted (dB) | at most 4 (stretch) | 3.08 | 4.00 | 2.77 | 2.41 |
+| code held: NF, 0.5 dB inside the limit (dB) | at most 4.5 (stretch) | 2.51 | 2.58 | 4.23 | 3.81 |
 
 ### Trim controller
 
@@ -167,7 +180,7 @@ The self-checking bench and reset test run in Icarus; the flow is OpenROAD-flow-
 | controller bench failures | at most 0 | 0 |
 | outputs unknown after reset | at most 0 | 0 |
 | routing violations | at most 0 | 0 |
-| setup slack, ss_100C_1v60 (ns) | at least 0 | 9.19 |
+| setup slack, ss_100C_1v60 (ns) | at least 0 | 9.20 |
 | hold slack, ss_100C_1v60 (ns) | at least 0 | 0.64 |
 | setup slack, ff_n40C_1v95 (ns) | at least 0 | 9.66 |
 | hold slack, ff_n40C_1v95 (ns) | at least 0 | 0.16 |
@@ -176,27 +189,20 @@ The self-checking bench and reset test run in Icarus; the flow is OpenROAD-flow-
 
 | figure | netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S11, worst 2.2 to 2.7 GHz (dB) | extracted | -19.2 | -17.3 | -15.4 | -17.1 |
-| S11, worst 2.2 to 2.7 GHz (dB) | schematic | -19.7 | -16.8 | -15.6 | -19.2 |
-| S11, worst 2.2 to 2.7 GHz (dB) | model | -18.6 | -16.9 | -15.5 | -15.9 |
-| gain at 2.45 GHz (dB) | extracted | 17.81 | 18.17 | 18.72 | 17.42 |
-| gain at 2.45 GHz (dB) | schematic | 19.26 | 19.65 | 20.35 | 18.75 |
-| gain at 2.45 GHz (dB) | model | 17.80 | 18.16 | 18.71 | 17.41 |
-| gain at 2.2 and 2.7 GHz (dB) | extracted | 15.91 | 16.02 | 16.32 | 15.99 |
-| gain at 2.2 and 2.7 GHz (dB) | schematic | 17.64 | 17.85 | 18.25 | 17.57 |
-| gain at 2.2 and 2.7 GHz (dB) | model | 15.48 | 15.49 | 15.73 | 15.79 |
-| NF at 2.45 GHz (dB) | extracted | 3.10 | 4.01 | 2.78 | 2.43 |
-| NF at 2.45 GHz (dB) | schematic | 2.82 | 3.60 | 2.48 | 2.23 |
-| NF at 2.45 GHz (dB) | model | 3.18 | 4.12 | 2.87 | 2.46 |
-| input P1dB (dBm) | extracted | -19.4 | -20.7 | -20.3 | -19.5 |
-| input P1dB (dBm) | schematic | -20.7 | -21.9 | -21.5 | -21.1 |
-| input P1dB (dBm) | model | -19.4 | -20.7 | -20.3 | -19.6 |
-| mu, 0.1 to 10 GHz | extracted | 1.36 | 1.29 | 1.33 | 1.50 |
-| mu, 0.1 to 10 GHz | schematic | 1.36 | 1.30 | 1.34 | 1.51 |
-| test-mode gain error (dB) | extracted | 0.02 | 0.44 | 0.21 | 0.32 |
-| test-mode gain error (dB) | schematic | 0.61 | 0.07 | 0.07 | 1.64 |
+| S11, worst 2.2 to 2.7 GHz (dB) | extracted | -18.2 | -16.2 | -14.5 | -15.5 |
+| S11, worst 2.2 to 2.7 GHz (dB) | model | -18.6 | -16.2 | -15.4 | -22.1 |
+| gain at 2.45 GHz (dB) | extracted | 17.87 | 18.26 | 18.88 | 17.48 |
+| gain at 2.45 GHz (dB) | model | 17.39 | 17.67 | 18.10 | 16.68 |
+| gain at 2.2 and 2.7 GHz (dB) | extracted | 16.02 | 16.08 | 16.37 | 16.14 |
+| gain at 2.2 and 2.7 GHz (dB) | model | 14.93 | 14.70 | 14.96 | 14.68 |
+| NF at 2.45 GHz (dB) | extracted | 3.08 | 4.00 | 2.77 | 2.41 |
+| NF at 2.45 GHz (dB) | model | 3.32 | 4.31 | 3.08 | 2.55 |
+| input P1dB (dBm) | extracted | -19.4 | -20.6 | -20.2 | -19.5 |
+| input P1dB (dBm) | model | -19.5 | -19.0 | -19.9 | -19.4 |
+| mu, 0.1 to 10 GHz | extracted | 1.35 | 1.29 | 1.32 | 1.49 |
+| test-mode gain error (dB) | extracted | 0.01 | 0.70 | 0.39 | 0.21 |
 
-The extracted core has 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz. The schematic's test-mode error uses the calibration taken on the extracted core, so it shows how far the schematic's ratio lies from it.
+The model rows come from the model bench of the same sign-off run, with every parameter taken from the block runs at that corner. The schematic column was not made again for the circuits of this run. At 26bb08d, before the detector, stage 2's header and the bias block's power-down were added, the extracted core had 1.3 to 1.7 dB less gain than the schematic at 2.45 GHz.
 
 ### Corner crossings
 
@@ -232,6 +238,25 @@ The NF across the band comes from the model bench's noise run of the extracted c
 ![Test-mode readings against gain](datasheet/testmode.png)
 
 The output in the P1dB plot is the amplitude at mix in dBV, because mix drives the switch pair and not a 50 ohm load. The test-mode plot shows the gain the tester would compute from the metered changes against the transistors' gain of the same transient.
+
+## Power-down
+
+With en low the bias block cuts the reference diode from ibias, clamps ibias to vss, pulls vbn and vcas to vss and vbp to vdd, and opens a 480 um standard-Vt pfet header above stage 2's M4, so every analog branch carries only leakage. The detector's enable is en and test_en together, and the controller holds cmp_en low. The controller keeps trim_code and trim_done: en low clears a flag asynchronously, which ends a search on the next clock as a reset would, and a trim_start edge counts only once trim_start has been seen low with en high. The chip must stop trim_clk and turn its reference current off while en is low. After en rises the bias comes back with the code held and no new search.
+
+The power bench of `signoff/power.toml` holds en low from 1 to 100 us with 10 ns edges, the reference following en with a 20 ns edge. The off current is the mean of the vdd supply and reference currents from 90 to 100 us, and the controller's leakage is added from `cell_leakage_power` of its 71 sky130_fd_sc_hd cells in the kit's library nearest the corner. The wake is read from 4.5 ns bursts of -30 dBm at 2.45 GHz after en rises. Figures from the sign-off run of e9ac0d2 (extracted core):
+
+| corner | off current (uA) | controller's part (uA) | wake to 0.5 dB (us) | mix DC step at en falling, rising (mV) |
+|---|---|---|---|---|
+| tt | 0.013 | 0.0002 | 0.90 | -798, 489 |
+| ss_hot | 0.44 | 0.35 | 1.40 | -819, 489 |
+| ss_cold | 0.005 | 0.000 | 1.11 | -841, 476 |
+| ff_cold | 0.008 | 0.0003 | 0.71 | -763, 406 |
+| ff, 105 C, 1.62 V | 2.93 | 0.38 | 0.61 | -734, 241 |
+| ff, 105 C, 1.98 V | 4.92 | 0.55 | 0.61 | -750, 240 |
+
+The limits are 1 uA at tt and 10 uA at every corner for the off current, and 2 us at the four corners for the wake (1 us at tt as a stretch row). V(ibias) stays within nanovolts of vss while en is low, and the reference and every tester pin carry under a picoampere.
+
+![Gain and M1's bias after en rises](datasheet/wake.png)
 
 ## Trim
 
@@ -425,23 +450,25 @@ The match, cascode, stage 2, trim DAC and replica are drawn with gdstk in the sk
 
 - The input P1dB meets the specification's -22 dBm at every corner but misses the -19 dBm design margin of the review (-19.4 to -20.7 dBm). It is printed as a stretch row.
 - The detector draws about 1.2 mA in test mode, against a planned 0.3 mA, because its amplifiers were made faster so that the readings settle in tens of nanoseconds (`doc/notes/detector-settling.md`). The supply row still holds (10.13 mA against 12 mA).
-- At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row. The trim bench runs ten mismatch samples at every corner in each sign-off, and at ss_hot the code spreads from 15 to 16 (sigma 0.52 LSB), so such a part lies far outside the spread. The trim's range against the first stage's headroom is the first point to take up in a next revision.
+- At ss_hot the first stage runs short of headroom at high codes. out1 falls from 1.26 V at code 0 to 0.29 V at code 31, so the cascode leaves saturation, and the gain peaks at code 12 (18.4 dB) and falls to 11.5 dB at code 24 and 8.9 dB at code 31 (trim-code record on the extracted core; the out1 levels come from operating points at every code, run once for `doc/notes/model-code-law.md`). The trim ends at code 15 there, with 18.2 dB, and the rows hold. A part whose replica mismatch raised its code by eight or more at ss_hot would miss the gain row. The trim bench runs ten mismatch samples at every corner in each sign-off, and at ss_hot the code spreads from 15 to 17 over the ten samples (run of e9ac0d2), so such a part lies far outside the spread. The trim's range against the first stage's headroom is the first point to take up in a next revision.
 - The input match depends on the load at mix, because the bond wires couple the output back to the input (S12 about -31 dB at 2.45 GHz at tt). With mix at 50 ohm the worst S11 in the band is -8.3 dB at ss_cold (see [Touchstone files](#touchstone-files)).
 - The NF row applies at 2.45 GHz. At ss_hot the NF reaches 5.1 dB at 2.7 GHz, the top of the band (model bench's noise run of the extracted core).
+- At en falling, d3 drops by about 0.8 V and Co carries the step onto mix, which goes about 0.3 V below ground for some 100 ns; at en rising mix overshoots by 0.24 to 0.49 V. It recovers through the mixer's IF bias and sets the slow part of the wake at ss_hot. No row holds it yet.
+- While en is low va decays in subthreshold (0.50 V 1 us after en falls and 0.30 V after 98 us at tt, run of e9ac0d2), so the longer the part sleeps the further M1's gate charges at wake. The wake figures are for 99 us of sleep.
+- The vdd decoupling still returns on vss_rf, the match's ground, and its 8 ohm adds about 0.3 dB of NF at ss_hot (`doc/notes/vdd-decoupling-return.md`).
 - The detector's noise is simulated with the CW source off. With it on, and during the search, noise is not simulated (ngspice has no periodic noise analysis).
 
 ## Where the figures come from
 
-Every figure of this datasheet comes from one of these runs. The circuit and layout files are the same in all of them except the crossings, which were run before the output capacitor's array was moved in the layout of stage 2 (its extracted capacitance changed by 0.05 aF).
+Every figure of this datasheet comes from one of these runs.
 
 | figures | netlist | run |
 |---|---|---|
-| rows at the corners and over mismatch, the controller's bench and flow, the model bench | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of 8db8e96 (`make test`, so `signoff run signoff/lna.toml`), exit 0, 41 minutes (2459 s) on 8 cores; a run of 5f0c82d, with the same circuits and benches, took 33 minutes |
-| schematic column | schematic with estimated wire loads | `signoff sim signoff/lna.toml ac noise p1db testmode trim --schematic --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at 26bb08d |
-| model figures and parameters in [Behavioural model](#behavioural-model) | compiled Verilog-A model built from block runs of the extracted core | `signoff sim signoff/lna.toml model -j 1 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model-corners`; the model rows of the other tables still come from the fitted model of the sign-off run |
-| trim-code sweep and IIP3 records | compiled Verilog-A model | `make records RUN=build/signoff/lna RECORD_JOBS=4` on that sign-off run |
-| Touchstone checks | extracted core | `make touchstone RUN=build/signoff/lna` on that sign-off run |
-| curves | extracted core, and the model for the records | `make figures RUN=build/signoff/lna` on that sign-off run and its records |
-| corner crossings | extracted core | `python3 benches/crossings.py` at d78844b |
+| rows at the corners and over mismatch, the controller's bench and flow, the model bench, power-down | extracted core (the five drawn cells as extracted by Magic, capacitance only), bias, comparator and detector schematic | whole `.ci/run` on a clean clone of e9ac0d2 (`make test`, so `signoff run` on every configuration), exit 0, 44 minutes (2640 s) on 8 cores; every configuration SIGNOFF PASS, the four faults of `signoff/lna.toml` and the DAC-unit fault caught, 385 tests passed, calibration equal |
+| block-built model tables, parameters, trim-code record and IIP3 | compiled Verilog-A model built from block runs of the extracted core | `signoff sim signoff/lna.toml model -j 1 --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/model-corners`, then `make model-table`, `make model-trim`, `make model-iip3 RECORD_CORNERS=tt` and `make transistor-iip3` with `RUN=build/model-corners`, on the circuits before the detector, stage 2's header and the bias block's power-down were merged (0.07 dB of gain and 1 dB of S11 apart at tt) |
+| bond-wire sweep | extracted core | `make bond-sweep RECORD_JOBS=2` on the circuits of b4ec369, before the same merge |
+| Touchstone checks | extracted core | `make touchstone RUN=build/signoff/lna` on the sign-off run of 1478e7c's circuits, not made again |
+| curves | extracted core, and the model for the records | `make figures` on the sign-off run of e9ac0d2 for s11_gain, nf, p1db, trim, testmode and wake; trim_sweep and two_tone from the older model records |
+| corner crossings | extracted core | `python3 benches/crossings.py` at d78844b, before the detector's noise redesign, stage 2's header and the power-down; not made again |
 
-The tables of [Electrical characteristics](#electrical-characteristics) and the side-by-side table were printed by `python3 doc/datasheet_tables.py --run build/signoff/lna --schematic FOLDER`, FOLDER being the schematic run's output folder, and the parameter table by `make model-table`. The sign-off labels the macro's rows "on the schematic" because `signoff/lna.toml` is of kind models; the netlists that it simulated for the five drawn cells were the extracted ones.
+The tables of [Electrical characteristics](#electrical-characteristics) and the side-by-side table were printed by `python3 doc/datasheet_tables.py --run build/signoff/lna` from the sign-off run. The sign-off labels the macro's rows "on the schematic" because `signoff/lna.toml` is of kind models; the netlists that it simulated for the five drawn cells were the extracted ones.
