@@ -72,7 +72,7 @@ The datasheet (`doc/datasheet.md`) gives every row with the extracted, schematic
 | vdd | supply | 1.62 to 1.98 V |
 | vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
 | vss | ground | stage 2, bias, comparator, detector and logic |
-| ibias | analog in | 20 uA reference current; off while en is low, when the macro clamps ibias to vss |
+| ibias | analog in | reference current of the datasheet's Operating conditions; off while en is low, when the macro clamps ibias to vss |
 | trim_clk | digital in | trim clock, 1 to 10 MHz; stopped by the chip while en is low |
 | rst_n | digital in | active-low reset; code 10000 after reset |
 | trim_start | digital in | a rising edge, held two clocks, starts a search |

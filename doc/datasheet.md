@@ -56,7 +56,7 @@ C23 and M1's gate capacitance form the third inverter, and the real part omega_T
 | vdd | supply | 1.62 to 1.98 V |
 | vss_rf | ground | returns of the match capacitors, pad ESD and M1's bulk, bonded beside the coil grounds; tied to vss inside stage 2 by 1 pF and 100 ohm, with no DC path |
 | vss | ground | stage 2, bias, comparator, detector and logic |
-| ibias | analog in | 20 uA reference current into a diode-connected nfet; off while en is low, when the macro clamps ibias to vss |
+| ibias | analog in | reference current of the Operating conditions, into a diode-connected nfet; off while en is low, when the macro clamps ibias to vss |
 | trim_clk | digital in | trim clock, 1 to 10 MHz |
 | rst_n | digital in | active-low reset; code 10000 after reset |
 | trim_start | digital in | asynchronous; a rising edge held for at least two trim_clk periods starts a search |
@@ -72,9 +72,9 @@ C23 and M1's gate capacitance form the third inverter, and the real part omega_T
 |---|---|
 | supply vdd | 1.62 to 1.98 V (1.80 V typical) |
 | junction temperature | -40 to 105 C |
-| reference current ibias | 20 uA |
+| reference current ibias | 20 uA, with 1 Mohm to vdd in parallel, as in every bench; the trim codes of this datasheet are for this source |
 | source | 50 ohm |
-| load at mix | sources of the mixer's switch pair (two nfet_01v8, W = 5 um in 5 fingers, L = 0.15 um) |
+| load at mix | sources of the mixer's switch pair (two nfet_01v8, W = 5 um in 5 fingers, L = 0.15 um), one LO phase held on with its gate at vdd, IF side biased at 0.5 V |
 | board coils | L1 = 2.70 nH, L2 = 2.575 nH, Ls = 0.90 nH, Q = 30 at 2.45 GHz, returned to board ground |
 | bond wires | 0.5 nH on each of vdd, vss and vss_rf |
 | pad capacitance | 150 fF to vss_rf on each of rf_in, res1, res2 and src |
