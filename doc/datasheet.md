@@ -80,7 +80,7 @@ C23 and M1's gate capacitance form the third inverter, and the real part omega_T
 | pad capacitance | 150 fF to vss_rf on each of rf_in, res1, res2 and src |
 | trim clock | 1 to 10 MHz |
 
-Every bench runs with the board coils, bond wires and pad capacitance above, and with the mixer's switch pair as the load (one LO phase frozen on). The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C).
+Every bench runs with the reference, load at mix, board coils, bond wires and pad capacitance above. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, high R and C), ss_cold (1.62 V, -40 C, high R and C) and ff_cold (1.98 V, -40 C, low R and C).
 
 ### Bond wires
 
